@@ -6,7 +6,7 @@ CELLS := bias error_amp gate_driver pass_slice sense_slice ffrc pg_comparator en
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/moire_rail.toml
 
-.PHONY: all netlists sequencer sequencer-test check signoff test demo clean
+.PHONY: all netlists sequencer sequencer-test check signoff test demo crossings clean
 
 all: netlists sequencer
 
@@ -49,3 +49,7 @@ demo: all
 
 clean:
 	rm -rf build
+
+# once-only crossings run, outside CI; its results are recorded in doc/crossings.rst
+crossings: all
+	crossings/run | tee build/crossings.txt
