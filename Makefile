@@ -5,8 +5,10 @@ PYTHON ?= python3
 CELLS := bias error_amp gate_driver pass_slice sense_slice ffrc pg_comparator enable divider bleeder
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/moire_rail.toml
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := sense_slice
 
-.PHONY: all netlists sequencer sequencer-test check signoff test demo clean
+.PHONY: all netlists layout sequencer sequencer-test check signoff test demo clean
 
 all: netlists sequencer
 
@@ -18,6 +20,16 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC) \
 		-o $(abspath $(@D)) -N $*.spice $< > build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subckt for $*"; cat build/netlist/$*.log; exit 1; }
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+# Magic leaves a script error in its log and still exits 0, so the recipe removes the old GDS and looks for both
+build/layout/%.gds: layout/%.tcl layout/common.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
+	@! grep -q '^Error' build/layout/$*.log || { grep '^Error' build/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no GDS for $*"; exit 1; }
 
 sequencer: build/seq/sequencer.vvp
 

@@ -1,0 +1,111 @@
+source [file join [file dirname [info script]] common.tcl]
+new_cell sense_slice
+
+# finger width and pitch of the kit's pfet generator at L = 0.15
+set w 4
+set pitch 0.48
+
+# pass and sense pairs around a shared drain, common centroid, one dummy finger at each end
+set pairs {pass sense sense pass pass sense sense pass pass sense sense pass}
+set nf [expr {2 * [llength $pairs] + 2}]
+set px 0
+device pair sky130::sky130_fd_pr__pfet_01v8 w $w l 0.15 nf $nf guard 1 viagl 100 viagr 100
+place pair $px 0
+
+# drain cascode in a well of its own on sx, 1.27 um of well spacing between the rings
+set cnf 36
+device cascode sky130::sky130_fd_pr__pfet_01v8 w $w l 0.15 nf $cnf guard 1 viagl 100 viagr 100
+set cx [expr {$px + [half_width pair] + 2.07 + [half_width cascode]}]
+place cascode $cx 0
+
+# rails across the fingers
+set ytop [expr {$w / 2.0 - 0.65}]
+set ybot [expr {-$ytop}]
+set pad [expr {$w / 2.0 + 0.32}]
+set pleft [expr {$px - [half_width pair]}]
+set pright [expr {$px + [half_width pair]}]
+set cleft [expr {$cx - [half_width cascode]}]
+set cright [expr {$cx + [half_width cascode]}]
+rect metal2 [expr {$pleft - 0.2}] [expr {$ytop - 0.35}] [expr {$pright + 0.2}] [expr {$ytop + 0.35}]
+rect metal2 [expr {[strip_x $px $nf 2] - 0.2}] -0.35 [expr {[strip_x $px $nf [expr {$nf - 2}]] + 0.2}] 0.35
+rect metal2 [expr {[strip_x $px $nf 2] - 0.2}] [expr {$ybot - 0.35}] [expr {$cright + 0.2}] [expr {$ybot + 0.35}]
+rect metal2 [expr {[strip_x $cx $cnf 1] - 0.2}] [expr {$ytop - 0.35}] [expr {[strip_x $cx $cnf [expr {$cnf - 1}]] + 0.2}] [expr {$ytop + 0.35}]
+
+# source strips and the well ring on vin
+via1 $pleft $ytop
+via1 $pright $ytop
+for {set i 0} {$i <= $nf} {incr i} {
+    if {$i % 2 == 1 || $i == 0 || $i == $nf} {
+        via1 [strip_x $px $nf $i] $ytop
+    }
+}
+
+# drains of the pairs
+set gate_net {}
+for {set k 0} {$k < [llength $pairs]} {incr k} {
+    set x [strip_x $px $nf [expr {2 * $k + 2}]]
+    if {[lindex $pairs $k] eq "pass"} {
+        via1 $x 0
+        lappend gate_net g g
+    } else {
+        via1 $x $ybot
+        lappend gate_net gf gf
+    }
+}
+
+# gate rails, g inside gf, above and below the fingers
+foreach side {1 -1} {
+    set yg [expr {$side * ($pad + 1.08)}]
+    set yf [expr {$side * ($pad + 1.68)}]
+    rect metal2 [expr {$pleft - 1.46}] [expr {$yg - 0.18}] [expr {[strip_x $px $nf [expr {$nf - 1}]] + 0.2}] [expr {$yg + 0.18}]
+    rect metal2 [expr {$pleft - 2.1}] [expr {$yf - 0.18}] [expr {[strip_x $px $nf [expr {$nf - 1}]] + 0.2}] [expr {$yf + 0.18}]
+    via2 [expr {$pleft - 1.9}] $yf
+}
+rect metal2 [expr {$pleft - 1.46}] [expr {-$pad - 1.26}] [expr {$pleft - 1.1}] [expr {$pad + 1.26}]
+rect metal3 [expr {$pleft - 2.05}] [expr {-$pad - 1.83}] [expr {$pleft - 1.75}] [expr {$pad + 1.83}]
+
+# the poly contacts alternate, odd fingers on top
+for {set j 1} {$j < $nf - 1} {incr j} {
+    set x [finger_x $px $nf $j]
+    set side [expr {$j % 2 ? 1 : -1}]
+    set net [lindex $gate_net [expr {$j - 1}]]
+    set yrail [expr {$side * ($pad + ($net eq "g" ? 1.08 : 1.68))}]
+    set yend [expr {$yrail + $side * 0.18}]
+    rect metal1 [expr {$x - 0.13}] [expr {min($side * ($pad - 0.115), $yend)}] [expr {$x + 0.13}] [expr {max($side * ($pad - 0.115), $yend)}]
+    via1 $x $yrail
+}
+
+# dummy gates tied to their end strips
+set x0 [strip_x $px $nf 0]
+rect metal1 [expr {$x0 - 0.115}] [expr {-$pad - 0.115}] [expr {$x0 + $pitch + 0.115}] [expr {-$w / 2.0 + 0.1}]
+set xn [strip_x $px $nf $nf]
+rect metal1 [expr {$xn - $pitch - 0.115}] [expr {$w / 2.0 - 0.1}] [expr {$xn + 0.115}] [expr {$pad + 0.115}]
+
+# cascode: sources and the well ring on sx, drains on so
+via1 $cleft $ybot
+via1 $cright $ybot
+for {set i 0} {$i <= $cnf} {incr i} {
+    via1 [strip_x $cx $cnf $i] [expr {$i % 2 ? $ytop : $ybot}]
+}
+
+# cascode gate bars joined on the right
+foreach side {1 -1} {
+    set y [expr {$side * $pad}]
+    rect metal1 [expr {[finger_x $cx $cnf 0] - 0.145}] [expr {$y - 0.13}] [expr {[finger_x $cx $cnf [expr {$cnf - 1}]] + 0.145}] [expr {$y + 0.13}]
+    rect metal2 [expr {[finger_x $cx $cnf 0] - 0.145}] [expr {$y - 0.18}] [expr {$cright + 0.9}] [expr {$y + 0.18}]
+    for {set j 3} {$j < $cnf} {incr j 6} {
+        via1 [finger_x $cx $cnf $j] $y
+    }
+}
+rect metal2 [expr {$cright + 0.54}] [expr {-$pad - 0.18}] [expr {$cright + 0.9}] [expr {$pad + 0.18}]
+
+# ports
+pin vin metal2 [expr {$pleft + 0.3}] [expr {$ytop + 0.25}]
+pin g metal2 [expr {$pleft - 1.28}] 0
+pin gf metal3 [expr {$pleft - 1.9}] 0
+pin vout metal2 0.24 0.25
+pin sx metal2 [expr {$cx + 0.24}] [expr {$ybot - 0.25}]
+pin cg metal2 [expr {$cright + 0.72}] 0
+pin so metal2 [expr {$cx}] [expr {$ytop + 0.25}]
+
+finish sense_slice
