@@ -13,9 +13,11 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# via1 takes its wider metal1 enclosure along y, so it suits the vertical strips
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+# via1 takes its wider metal1 enclosure along y for the strips, along x on a gate bar
+proc via1 {x y {along y}} {
+    set ex [expr {$along eq "x" ? 0.16 : 0.13}]
+    set ey [expr {$along eq "x" ? 0.13 : 0.16}]
+    rect metal1 [expr {$x - $ex}] [expr {$y - $ey}] [expr {$x + $ex}] [expr {$y + $ey}]
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
@@ -28,9 +30,13 @@ proc via_li {x y} {
     rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
 }
 
+# the generator spaces fingers by the gate length, at least 0.185 um, rounded up to the 5 nm grid on each side
 proc device {name gencell args} {
     box values 0 0 0 0
     magic::gencell $gencell $name {*}$args
+    set l [dict get $args l]
+    set ::dev($name,nf) [dict get $args nf]
+    set ::dev($name,pitch) [expr {0.01 * ceil(100 * max($l, 0.185) - 1e-6) + 0.29}]
 }
 
 # a generated cell is moved so that its guard ring is centred on x, y
@@ -42,6 +48,7 @@ proc place {name x y} {
     move [expr {$dx < 0 ? "w" : "e"}] [expr {abs($dx)}]um
     move [expr {$dy < 0 ? "s" : "n"}] [expr {abs($dy)}]um
     select clear
+    set ::dev($name,x) $x
 }
 
 proc half_width {name} {
@@ -49,13 +56,13 @@ proc half_width {name} {
     return [magic::i2u [expr {($urx - $llx) / 2.0}]]
 }
 
-# strip i of nf + 1 and finger j of nf, about the device centre
-proc strip_x {x0 nf i} {
-    return [expr {$x0 + ($i - $nf / 2.0) * $::pitch}]
+# diffusion strip i and finger j of a placed device
+proc strip {name i} {
+    return [expr {$::dev($name,x) + ($i - $::dev($name,nf) / 2.0) * $::dev($name,pitch)}]
 }
 
-proc finger_x {x0 nf j} {
-    return [expr {$x0 + ($j - ($nf - 1) / 2.0) * $::pitch}]
+proc finger {name j} {
+    return [expr {$::dev($name,x) + ($j - ($::dev($name,nf) - 1) / 2.0) * $::dev($name,pitch)}]
 }
 
 proc pin {name layer x y} {

@@ -1,9 +1,8 @@
 source [file join [file dirname [info script]] common.tcl]
 new_cell sense_slice
 
-# finger width and pitch of the kit's pfet generator at L = 0.15
+# finger width
 set w 4
-set pitch 0.48
 
 # pass and sense pairs around a shared drain, common centroid, one dummy finger at each end
 set pairs {pass sense sense pass pass sense sense pass pass sense sense pass}
@@ -27,23 +26,23 @@ set pright [expr {$px + [half_width pair]}]
 set cleft [expr {$cx - [half_width cascode]}]
 set cright [expr {$cx + [half_width cascode]}]
 rect metal2 [expr {$pleft - 0.2}] [expr {$ytop - 0.35}] [expr {$pright + 0.2}] [expr {$ytop + 0.35}]
-rect metal2 [expr {[strip_x $px $nf 2] - 0.2}] -0.35 [expr {[strip_x $px $nf [expr {$nf - 2}]] + 0.2}] 0.35
-rect metal2 [expr {[strip_x $px $nf 2] - 0.2}] [expr {$ybot - 0.35}] [expr {$cright + 0.2}] [expr {$ybot + 0.35}]
-rect metal2 [expr {[strip_x $cx $cnf 1] - 0.2}] [expr {$ytop - 0.35}] [expr {[strip_x $cx $cnf [expr {$cnf - 1}]] + 0.2}] [expr {$ytop + 0.35}]
+rect metal2 [expr {[strip pair 2] - 0.2}] -0.35 [expr {[strip pair [expr {$nf - 2}]] + 0.2}] 0.35
+rect metal2 [expr {[strip pair 2] - 0.2}] [expr {$ybot - 0.35}] [expr {$cright + 0.2}] [expr {$ybot + 0.35}]
+rect metal2 [expr {[strip cascode 1] - 0.2}] [expr {$ytop - 0.35}] [expr {[strip cascode [expr {$cnf - 1}]] + 0.2}] [expr {$ytop + 0.35}]
 
 # source strips and the well ring on vin
 via1 $pleft $ytop
 via1 $pright $ytop
 for {set i 0} {$i <= $nf} {incr i} {
     if {$i % 2 == 1 || $i == 0 || $i == $nf} {
-        via1 [strip_x $px $nf $i] $ytop
+        via1 [strip pair $i] $ytop
     }
 }
 
 # drains of the pairs
 set gate_net {}
 for {set k 0} {$k < [llength $pairs]} {incr k} {
-    set x [strip_x $px $nf [expr {2 * $k + 2}]]
+    set x [strip pair [expr {2 * $k + 2}]]
     if {[lindex $pairs $k] eq "pass"} {
         via1 $x 0
         lappend gate_net g g
@@ -57,8 +56,8 @@ for {set k 0} {$k < [llength $pairs]} {incr k} {
 foreach side {1 -1} {
     set yg [expr {$side * ($pad + 1.08)}]
     set yf [expr {$side * ($pad + 1.68)}]
-    rect metal2 [expr {$pleft - 1.46}] [expr {$yg - 0.18}] [expr {[strip_x $px $nf [expr {$nf - 1}]] + 0.2}] [expr {$yg + 0.18}]
-    rect metal2 [expr {$pleft - 2.1}] [expr {$yf - 0.18}] [expr {[strip_x $px $nf [expr {$nf - 1}]] + 0.2}] [expr {$yf + 0.18}]
+    rect metal2 [expr {$pleft - 1.46}] [expr {$yg - 0.18}] [expr {[strip pair [expr {$nf - 1}]] + 0.2}] [expr {$yg + 0.18}]
+    rect metal2 [expr {$pleft - 2.1}] [expr {$yf - 0.18}] [expr {[strip pair [expr {$nf - 1}]] + 0.2}] [expr {$yf + 0.18}]
     via2 [expr {$pleft - 1.9}] $yf
 }
 rect metal2 [expr {$pleft - 1.46}] [expr {-$pad - 1.26}] [expr {$pleft - 1.1}] [expr {$pad + 1.26}]
@@ -66,7 +65,7 @@ rect metal3 [expr {$pleft - 2.05}] [expr {-$pad - 1.83}] [expr {$pleft - 1.75}] 
 
 # the poly contacts alternate, odd fingers on top
 for {set j 1} {$j < $nf - 1} {incr j} {
-    set x [finger_x $px $nf $j]
+    set x [finger pair $j]
     set side [expr {$j % 2 ? 1 : -1}]
     set net [lindex $gate_net [expr {$j - 1}]]
     set yrail [expr {$side * ($pad + ($net eq "g" ? 1.08 : 1.68))}]
@@ -76,25 +75,25 @@ for {set j 1} {$j < $nf - 1} {incr j} {
 }
 
 # dummy gates tied to their end strips
-set x0 [strip_x $px $nf 0]
-rect metal1 [expr {$x0 - 0.115}] [expr {-$pad - 0.115}] [expr {$x0 + $pitch + 0.115}] [expr {-$w / 2.0 + 0.1}]
-set xn [strip_x $px $nf $nf]
-rect metal1 [expr {$xn - $pitch - 0.115}] [expr {$w / 2.0 - 0.1}] [expr {$xn + 0.115}] [expr {$pad + 0.115}]
+set x0 [strip pair 0]
+rect metal1 [expr {$x0 - 0.115}] [expr {-$pad - 0.115}] [expr {[strip pair 1] + 0.115}] [expr {-$w / 2.0 + 0.1}]
+set xn [strip pair $nf]
+rect metal1 [expr {[strip pair [expr {$nf - 1}]] - 0.115}] [expr {$w / 2.0 - 0.1}] [expr {$xn + 0.115}] [expr {$pad + 0.115}]
 
 # cascode: sources and the well ring on sx, drains on so
 via1 $cleft $ybot
 via1 $cright $ybot
 for {set i 0} {$i <= $cnf} {incr i} {
-    via1 [strip_x $cx $cnf $i] [expr {$i % 2 ? $ytop : $ybot}]
+    via1 [strip cascode $i] [expr {$i % 2 ? $ytop : $ybot}]
 }
 
 # cascode gate bars joined on the right
 foreach side {1 -1} {
     set y [expr {$side * $pad}]
-    rect metal1 [expr {[finger_x $cx $cnf 0] - 0.145}] [expr {$y - 0.13}] [expr {[finger_x $cx $cnf [expr {$cnf - 1}]] + 0.145}] [expr {$y + 0.13}]
-    rect metal2 [expr {[finger_x $cx $cnf 0] - 0.145}] [expr {$y - 0.18}] [expr {$cright + 0.9}] [expr {$y + 0.18}]
+    rect metal1 [expr {[finger cascode 0] - 0.145}] [expr {$y - 0.13}] [expr {[finger cascode [expr {$cnf - 1}]] + 0.145}] [expr {$y + 0.13}]
+    rect metal2 [expr {[finger cascode 0] - 0.145}] [expr {$y - 0.18}] [expr {$cright + 0.9}] [expr {$y + 0.18}]
     for {set j 3} {$j < $cnf} {incr j 6} {
-        via1 [finger_x $cx $cnf $j] $y
+        via1 [finger cascode $j] $y x
     }
 }
 rect metal2 [expr {$cright + 0.54}] [expr {-$pad - 0.18}] [expr {$cright + 0.9}] [expr {$pad + 0.18}]
