@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-CELLS := bias error_amp gate_driver pass_slice sense_slice ffrc pg_comparator enable divider bleeder
+CELLS := bias error_amp gate_driver pass_slice sense_slice ffrc injector pg_comparator enable divider bleeder
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/moire_rail.toml
 

@@ -36,7 +36,8 @@ xpass15 vin g vout pass_slice
 
 * ripple cancellation
 xsense vin g gf vout sx cg so sense_slice
-xffrc vin vss vout g gf sx cg so ibias pbias trk trk_b ffrc
+xffrc vin vss vout g gf sx cg so ibias pbias trk trk_b sn z f vb vbc ffrc
+xinjector vin vss vout sn z f vb vbc pbias injector
 
 * power good window
 xuv vin vss uv vref ibias uv_ok pg_comparator
@@ -55,6 +56,11 @@ cw_ov ov vss 10f
 cw_sx sx vss 30f
 cw_cg cg vss 30f
 cw_so so vss 30f
+cw_sn sn vss 20f
+cw_z z vss 20f
+cw_f f vss 10f
+cw_vb vb vss 20f
+cw_vbc vbc vss 10f
 cw_ibias ibias vss 40f
 cw_pbias pbias vss 40f
 cw_ncas ncas vss 30f

@@ -16,6 +16,11 @@ C {devices/ipin.sym} -600 -40 0 0 {name=p9 lab=nbias}
 C {devices/ipin.sym} -600 0 0 0 {name=p10 lab=pbias}
 C {devices/ipin.sym} -600 40 0 0 {name=p11 lab=trk}
 C {devices/ipin.sym} -600 80 0 0 {name=p12 lab=trk_b}
+C {devices/iopin.sym} -600 120 0 0 {name=p13 lab=sn}
+C {devices/ipin.sym} -600 160 0 0 {name=p14 lab=z}
+C {devices/opin.sym} -600 200 0 0 {name=p15 lab=f}
+C {devices/opin.sym} -600 240 0 0 {name=p16 lab=vb}
+C {devices/opin.sym} -600 280 0 0 {name=p17 lab=vbc}
 T {gate filter, about 13 Mohm and 10 pF, f_rc near 1.1 kHz} 0 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 0 0 0 {name=R1 L=3500 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=g}
@@ -148,64 +153,6 @@ C {devices/lab_pin.sym} 1580 800 0 0 {name=l81 lab=vss}
 C {devices/lab_pin.sym} 1620 770 0 0 {name=l82 lab=so}
 C {devices/lab_pin.sym} 1620 800 0 0 {name=l83 lab=so}
 T {second cascode, gate on vss, own well} 1640 780 0 0 0.2 0.2 {}
-T {ac coupling and injector, K = 16, bias 1/33 of the sense current} 2400 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=M17 L=2 W=2.4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2420 30 0 0 {name=l84 lab=z}
-C {devices/lab_pin.sym} 2380 0 0 0 {name=l85 lab=pbias}
-C {devices/lab_pin.sym} 2420 -30 0 0 {name=l86 lab=vin}
-C {devices/lab_pin.sym} 2420 0 0 0 {name=l87 lab=vin}
-T {follower bias, 3 uA} 2440 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 160 0 0 {name=M18 L=0.5 W=40 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2420 130 0 0 {name=l88 lab=z}
-C {devices/lab_pin.sym} 2380 160 0 0 {name=l89 lab=vb}
-C {devices/lab_pin.sym} 2420 190 0 0 {name=l90 lab=sn}
-C {devices/lab_pin.sym} 2420 160 0 0 {name=l91 lab=vss}
-T {flipped follower, holds sn still, wide so sn sits above xd} 2440 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 320 0 0 {name=M19 L=1 W=16 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2420 290 0 0 {name=l92 lab=xd}
-C {devices/lab_pin.sym} 2380 320 0 0 {name=l93 lab=z}
-C {devices/lab_pin.sym} 2420 350 0 0 {name=l94 lab=vss}
-C {devices/lab_pin.sym} 2420 320 0 0 {name=l95 lab=vss}
-T {Md, one unit} 2440 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 480 0 0 {name=M20 L=0.5 W=16 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2420 450 0 0 {name=l96 lab=sn}
-C {devices/lab_pin.sym} 2380 480 0 0 {name=l97 lab=vb}
-C {devices/lab_pin.sym} 2420 510 0 0 {name=l98 lab=xd}
-C {devices/lab_pin.sym} 2420 480 0 0 {name=l99 lab=vss}
-T {Md cascode} 2440 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 640 0 0 {name=M21 L=1 W=16 nf=1 mult=32 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2420 610 0 0 {name=l100 lab=xc}
-C {devices/lab_pin.sym} 2380 640 0 0 {name=l101 lab=f}
-C {devices/lab_pin.sym} 2420 670 0 0 {name=l102 lab=vss}
-C {devices/lab_pin.sym} 2420 640 0 0 {name=l103 lab=vss}
-T {Mdc, 32 units, dc sink gated through the coupling filter} 2440 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 800 0 0 {name=M22 L=0.5 W=8 nf=1 mult=32 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2420 770 0 0 {name=l104 lab=sn}
-C {devices/lab_pin.sym} 2380 800 0 0 {name=l105 lab=vbc}
-C {devices/lab_pin.sym} 2420 830 0 0 {name=l106 lab=xc}
-C {devices/lab_pin.sym} 2420 800 0 0 {name=l107 lab=vss}
-T {Mdc cascode} 2440 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 960 0 0 {name=M23 L=1 W=16 nf=1 mult=16 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2420 930 0 0 {name=l108 lab=xi}
-C {devices/lab_pin.sym} 2380 960 0 0 {name=l109 lab=z}
-C {devices/lab_pin.sym} 2420 990 0 0 {name=l110 lab=vss}
-C {devices/lab_pin.sym} 2420 960 0 0 {name=l111 lab=vss}
-T {Mi, 16 units} 2440 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 1120 0 0 {name=M24 L=0.5 W=16 nf=1 mult=12 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2420 1090 0 0 {name=l112 lab=vout}
-C {devices/lab_pin.sym} 2380 1120 0 0 {name=l113 lab=vb}
-C {devices/lab_pin.sym} 2420 1150 0 0 {name=l114 lab=xi}
-C {devices/lab_pin.sym} 2420 1120 0 0 {name=l115 lab=vss}
-T {Mi cascode, 12 units puts xi on xd} 2440 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 1280 0 0 {name=C3 model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2400 1250 0 0 {name=l116 lab=xl}
-C {devices/lab_pin.sym} 2400 1310 0 0 {name=l117 lab=vout}
-T {lead for the lag of z, both scale with 1/gm of Md} 2440 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2400 1440 0 0 {name=R6 L=8 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2400 1410 0 0 {name=l118 lab=xl}
-C {devices/lab_pin.sym} 2400 1470 0 0 {name=l119 lab=xd}
-C {devices/lab_pin.sym} 2380 1440 0 0 {name=l120 lab=vss}
-T {damps the lead above 10 MHz} 2440 1420 0 0 0.2 0.2 {}
 T {coupling filter, about 20 Mohm, f_ac near 7 kHz} 3200 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 3200 0 0 0 {name=R7 L=2687.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3200 -30 0 0 {name=l121 lab=z}
@@ -265,4 +212,3 @@ C {devices/lab_pin.sym} 3180 1320 0 0 {name=l154 lab=trk_b}
 C {devices/lab_pin.sym} 3220 1290 0 0 {name=l155 lab=f}
 C {devices/lab_pin.sym} 3220 1320 0 0 {name=l156 lab=vin}
 T {p side of the bypass} 3240 1300 0 0 0.2 0.2 {}
-T {generated by xschem/ffrc_sheets.py} -600 -500 0 0 0.2 0.2 {}

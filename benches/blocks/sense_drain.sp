@@ -49,7 +49,8 @@ etrk trk_b 0 vin 0 1
 
 xsense vin g gf vout sx cg sosense sense_slice
 vsense sosense so 0
-xffrc vin 0 voutcell g gf sx cg so nbias pbias trk trk_b ffrc
+xffrc vin 0 voutcell g gf sx cg so nbias pbias trk trk_b sn z f vb vbc ffrc
+xinjector vin 0 voutcell sn z f vb vbc pbias injector
 
 .control
 save v(vin) v(vout) v(sx) v(g) v(gf) i(vslices) i(vinjector) i(vsense) i(vload)

@@ -42,7 +42,8 @@ etrk trk_b 0 vin 0 1
 * the loop is opened between the sense drain and the servo input, where vprobe carries the
 * voltage injection and iprobe the current injection, and neither moves the operating point
 xsense vin g gf vout sx cg so sense_slice
-xffrc vin 0 vout g gf sxservo cg so nbias pbias trk trk_b ffrc
+xffrc vin 0 vout g gf sxservo cg so nbias pbias trk trk_b sn z f vb vbc ffrc
+xinjector vin 0 vout sn z f vb vbc pbias injector
 vprobe sxservo sx dc 0 ac 1
 iprobe 0 sx dc 0 ac 0
 
