@@ -6,7 +6,7 @@ CELLS := bias error_amp gate_driver pass_slice sense_slice ffrc injector pg_comp
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/moire_rail.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := sense_slice gate_driver
+LAYOUTS := sense_slice gate_driver injector
 
 .PHONY: all netlists layout sequencer sequencer-test check signoff test demo clean
 

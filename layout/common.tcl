@@ -26,17 +26,31 @@ proc via2 {x y} {
     rect metal3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
 }
 
-proc via_li {x y} {
-    rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# metal1 up to metal3, or metal4 with top 4
+proc stack {x y {top 3}} {
+    rect metal1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    via1 $x $y
+    via2 $x $y
+    if {$top == 4} {
+        via3 $x $y
+    }
 }
 
 # the generator spaces fingers by the gate length, at least 0.185 um, rounded up to the 5 nm grid on each side
 proc device {name gencell args} {
     box values 0 0 0 0
     magic::gencell $gencell $name {*}$args
-    set l [dict get $args l]
-    set ::dev($name,nf) [dict get $args nf]
-    set ::dev($name,pitch) [expr {0.01 * ceil(100 * max($l, 0.185) - 1e-6) + 0.29}]
+    if {[dict exists $args nf]} {
+        set ::dev($name,nf) [dict get $args nf]
+        set ::dev($name,pitch) [expr {0.01 * ceil(100 * max([dict get $args l], 0.185) - 1e-6) + 0.29}]
+    }
 }
 
 # a generated cell is moved so that its guard ring is centred on x, y
@@ -49,6 +63,11 @@ proc place {name x y} {
     move [expr {$dy < 0 ? "s" : "n"}] [expr {abs($dy)}]um
     select clear
     set ::dev($name,x) $x
+}
+
+proc half_height {name} {
+    lassign [instance list abutment $name] llx lly urx ury
+    return [magic::i2u [expr {($ury - $lly) / 2.0}]]
 }
 
 proc half_width {name} {
