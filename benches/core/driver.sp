@@ -23,7 +23,8 @@ vdiode vin vindiode 0
 xdriver vindiode 0 a g ncas gate_driver
 
 * next stage: the pass array on an output held at 1.5 V, fifteen slices and the one drawn in
-* the sense slice, whose sense device and cascode are held off
+* the sense slice, whose sense device and cascode are held off; the drawn slice's current is
+* read on vdrawn
 vload vout 0 dc 1.5
 xslice1 vin g vout pass_slice
 xslice2 vin g vout pass_slice
@@ -40,10 +41,11 @@ xslice12 vin g vout pass_slice
 xslice13 vin g vout pass_slice
 xslice14 vin g vout pass_slice
 xslice15 vin g vout pass_slice
-xsense vin g vin vout vout vin vout sense_slice
+vdrawn voutdrawn vout 0
+xsense vin g vin voutdrawn vout vin vout sense_slice
 
 .control
-save v(a) v(g) v(vout) v(target) i(vload) i(vdiode)
+save v(a) v(g) v(vout) v(target) i(vload) i(vdiode) i(vdrawn)
 
 * the input is found on a sweep over the amplifier's output range, then held
 dc va 0.2 1.4 2m
@@ -66,11 +68,17 @@ repeat 3
   alter va dc = drive
   op
 end
-let error = 100 * abs(i(vload) / (48 * i(vdiode)) - 1)
 let spread = 1000 * abs(v(vout) - v(g))
 let pass = 1000 * i(vload)
 echo "pass_ma = $&pass"
 echo "drain_difference_mv = $&spread"
+let error = 100 * abs(i(vload) / (48 * i(vdiode)) - 1)
+echo "mirror_error_array_pct = $&error"
+
+* the drawn slice has twelve fingers against the diode's four; the schematic slices are single
+* multi-finger instances, which the kit's model runs a few percent stronger than the same
+* fingers drawn apart, so the drawn pair is the measure of the mirror as laid out
+let error = 100 * abs(i(vdrawn) / (3 * i(vdiode)) - 1)
 echo "mirror_error_pct = $&error"
 .endc
 .end
