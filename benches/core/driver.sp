@@ -45,6 +45,8 @@ vdrawn voutdrawn vout 0
 xsense vin g vin voutdrawn vout vin vout sense_slice
 
 .control
+set wr_singlescale
+set wr_vecnames
 save v(a) v(g) v(vout) v(target) i(vload) i(vdiode) i(vdrawn)
 
 * the input is found on a sweep over the amplifier's output range, then held
@@ -54,10 +56,11 @@ alter va dc = drive
 set input = "$&drive"
 op
 let diode = 1e6 * i(vdiode)
-let error = 100 * abs(i(vload) / (48 * i(vdiode)) - 1)
 echo "diode_ua = $&diode"
 echo "driver_input_v = $input"
-echo "mirror_error_at_output_pct = $&error"
+let array = i(vload)
+let diode = i(vdiode)
+wrdata driver_output.dat array diode
 
 * the output then follows the pass gate, so that pass and diode see the same drain voltage
 repeat 3
@@ -72,13 +75,13 @@ let spread = 1000 * abs(v(vout) - v(g))
 let pass = 1000 * i(vload)
 echo "pass_ma = $&pass"
 echo "drain_difference_mv = $&spread"
-let error = 100 * abs(i(vload) / (48 * i(vdiode)) - 1)
-echo "mirror_error_array_pct = $&error"
 
-* the drawn slice has twelve fingers against the diode's four; the schematic slices are single
-* multi-finger instances, which the kit's model runs a few percent stronger than the same
-* fingers drawn apart, so the drawn pair is the measure of the mirror as laid out
-let error = 100 * abs(i(vdrawn) / (3 * i(vdiode)) - 1)
-echo "mirror_error_pct = $&error"
+* the drawn slice (twelve fingers) against the drawn diode (four) is the mirror as laid out;
+* the schematic slices are single multi-finger instances, which the kit's model runs a few
+* percent stronger than the same fingers drawn apart
+let array = i(vload)
+let drawn = i(vdrawn)
+let diode = i(vdiode)
+wrdata driver.dat array drawn diode
 .endc
 .end

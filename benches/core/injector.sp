@@ -27,6 +27,8 @@ vout_ac vout voutcell 0
 xinjector vin 0 voutcell sn z f vb vbc pbias injector
 
 .control
+set wr_singlescale
+set wr_vecnames
 save v(sn) v(z) v(f) i(vin_ac) i(vout_ac)
 op
 let input = 1e6 * i(vin_ac)
@@ -35,10 +37,8 @@ echo "input_ua = $&input"
 echo "injected_ua = $&output"
 
 ac lin 1 1meg 1meg
-let gain = i(vout_ac) / (16 * i(vin_ac))
-let error = 100 * mag(gain - 1)
-let angle = 180 / pi * cph(gain)
-echo "injector_gain_error_pct = $&error"
-echo "injector_phase_deg = $&angle"
+let injected = i(vout_ac)
+let input = i(vin_ac)
+wrdata injector.dat injected input
 .endc
 .end

@@ -35,6 +35,8 @@ xffrc vin 0 vout g gf sx cg so nbias pbias trk trk_b sn z f vb vbc ffrc
 xinjector vin 0 vout sn z f vb vbc pbias injector
 
 .control
+set wr_singlescale
+set wr_vecnames
 save v(vin) v(vout) v(sx) i(vslice) i(vsense)
 op
 let pass = 1e6 * i(vslice)
@@ -45,10 +47,8 @@ echo "sense_ua = $&sense"
 echo "sense_drain_dc_mv = $&offset"
 
 ac lin 1 1meg 1meg
-let ratio = i(vsense) / i(vslice)
-let error = 100 * mag(ratio - 1)
-let angle = 180 / pi * cph(ratio)
-echo "sense_ratio_error_pct = $&error"
-echo "sense_ratio_phase_deg = $&angle"
+let sense = i(vsense)
+let slice = i(vslice)
+wrdata sense.dat sense slice
 .endc
 .end
