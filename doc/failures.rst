@@ -103,3 +103,37 @@ C at a    worst margin at the    worst margin, feedback loop  worst undershoot
 Ringing was read on the 20 mA and 0.1 mA plateaus of the load-step bench at all five corners for
 1.5 pF, and at every corner but ss_hot for 2 pF. 1.5 pF was kept, since a circuit that oscillates at a corner of its range is worse than two rows
 missed by up to 8 %. The undershoot and phase-margin rows stay open with the driver-input row.
+
+Driver mirror against the schematic pass slices
+-----------------------------------------------
+The first driver bench compared the pass array's current with 48 times the drawn diode's, with
+all sixteen slices as schematic instances and the pass drains held at the diode's voltage. The
+extracted driver missed 3 % at 20 mA at tt (3.84 %), ss_cold (3.05 %), ff_cold (4.64 %) and
+ff_hot (3.57 %), and at 0.1 mA at ss_cold (3.45 %), where the schematic driver read 0.03 to 0.72 %.
+The second attempt used the slice drawn in the sense slice as the sixteenth and read 3.59 % at
+tt and 20 mA. The cause is the device form, not the drawing: the extracted diode is four
+single-finger devices, while each schematic slice is one instance with nf = 12, and the kit's
+model runs a multi-finger instance a few percent stronger than the same fingers apart (at a
+source-gate voltage of 0.9 V, 153 uA for one nf = 4 instance against 146 uA for four single
+fingers). The bench now compares the drawn diode with the drawn pass slice (ratio 3), which reads
+0.02 to 0.57 % at every corner at 0.1 and 20 mA (extracted), and still prints the ratio to the
+whole array. The macro will see the same few percent between its drawn driver and its schematic
+pass slices until the slices are drawn.
+
+The same bench also prints the ratio with the output at 1.5 V. There the pass devices run at a
+lower drain voltage than the diode, and at L = 0.15 um the drain-induced barrier lowering leaves
+the diode carrying 17 to 66 % more than 1/48 of the pass current over the corners (41 % at tt,
+driver bench, extracted).
+
+Substrate rings shared between rows
+-----------------------------------
+The first injector drawing overlapped the guard rings of the transistor rows so that each pair
+shared one ring. The two generated rings place their contacts on different pitches, and 148
+contact pairs ended closer than 0.17 um. The rows now stand 0.8 um apart and their rings are
+joined by local interconnect.
+
+Lead capacitor larger than the generator allows
+-----------------------------------------------
+The kit's MIM generator limits a cap_mim_m3_1 to 30 um on a side, while the injector's lead
+capacitor is 38 um square. The injector script raises the generator's own size limits for that
+device, and the result passes the kit's DRC and matches in LVS.
