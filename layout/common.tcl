@@ -1,5 +1,4 @@
 proc new_cell {name} {
-    global out
     set out [expr {[info exists ::env(LAYOUT_DIR)] ? $::env(LAYOUT_DIR) : "build/layout"}]
     file delete -force [file join $out $name]
     file mkdir [file join $out $name]

@@ -30,8 +30,10 @@ foreach name {diode cascode stage} {
 set y [expr {min($w1, $w2, $w3) / 2.0 - 0.65}]
 rect metal2 [expr {$left(diode) - 0.2}] [expr {$y - 0.35}] [expr {$right(diode) + 0.2}] [expr {$y + 0.35}]
 rect metal2 [expr {$left(cascode) - 0.2}] [expr {$y - 0.35}] [expr {$right(stage) + 0.2}] [expr {$y + 0.35}]
-rect metal2 [expr {[strip diode 1] - 0.2}] -0.35 [expr {[strip cascode [expr {$nf2 - 1}]] + 0.2}] 0.35
-rect metal2 [expr {[strip cascode 0] - 0.2}] [expr {-$y - 0.35}] [expr {[strip stage [expr {$nf3 - 1}]] + 0.2}] [expr {-$y + 0.35}]
+set odd2 [expr {$nf2 % 2 ? $nf2 : $nf2 - 1}]
+set odd3 [expr {$nf3 % 2 ? $nf3 : $nf3 - 1}]
+rect metal2 [expr {[strip diode 1] - 0.2}] -0.35 [expr {[strip cascode $odd2] + 0.2}] 0.35
+rect metal2 [expr {[strip cascode 0] - 0.2}] [expr {-$y - 0.35}] [expr {[strip stage $odd3] + 0.2}] [expr {-$y + 0.35}]
 
 foreach name {diode cascode stage} {
     via1 $left($name) $y
