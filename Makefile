@@ -8,7 +8,7 @@ CONFIG := signoff/moire_rail.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := sense_slice gate_driver injector
 
-.PHONY: all netlists layout layout-plots sequencer sequencer-test check signoff test demo clean
+.PHONY: all netlists layout layout-plots signoff-core sequencer sequencer-test check signoff test demo clean
 
 all: netlists sequencer
 
@@ -30,6 +30,9 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
 	@! grep -q '^Error' build/layout/$*.log || { grep '^Error' build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no GDS for $*"; exit 1; }
+
+signoff-core: all layout
+	signoff run signoff/moire_rail_core.toml
 
 # the committed pictures in doc/layout come from this target
 layout-plots: layout
