@@ -106,7 +106,7 @@ missed by up to 8 %. The undershoot and phase-margin rows stay open with the dri
 
 Driver mirror against the schematic pass slices
 -----------------------------------------------
-The first driver bench compared the pass array's current with 48 times the drawn diode's, with
+The first driver bench (driver, every corner, 0.1 and 20 mA, extracted) compared the pass array's current with 48 times the drawn diode's, with
 all sixteen slices as schematic instances and the pass drains held at the diode's voltage. The
 extracted driver missed 3 % at 20 mA at tt (3.84 %), ss_cold (3.05 %), ff_cold (4.64 %) and
 ff_hot (3.57 %), and at 0.1 mA at ss_cold (3.45 %), where the schematic driver read 0.03 to 0.72 %.
@@ -128,8 +128,8 @@ driver bench, extracted).
 Substrate rings shared between rows
 -----------------------------------
 The first injector drawing overlapped the guard rings of the transistor rows so that each pair
-shared one ring. The two generated rings place their contacts on different pitches, and 148
-contact pairs ended closer than 0.17 um. The rows now stand 0.8 um apart and their rings are
+shared one ring. The two generated rings place their contacts on different pitches, and the drc
+check of the injector found 148 contact pairs closer than 0.17 um. The rows now stand 0.8 um apart and their rings are
 joined by local interconnect.
 
 Lead capacitor larger than the generator allows
