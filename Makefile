@@ -2,13 +2,15 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-CELLS := bias error_amp gate_driver pass_slice sense_slice ffrc pg_comparator enable divider bleeder
+CELLS := bias error_amp gate_driver pass_slice sense_slice ffrc injector pg_comparator enable divider bleeder
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/moire_rail.toml
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := sense_slice gate_driver injector
 
-.PHONY: all netlists sequencer sequencer-test check signoff test demo crossings clean
+.PHONY: all netlists layout layout-plots sequencer sequencer-test check signoff signoff-core test demo crossings clean
 
-all: netlists sequencer
+all: netlists layout sequencer
 
 netlists: $(NETLISTS)
 
@@ -18,6 +20,23 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC) \
 		-o $(abspath $(@D)) -N $*.spice $< > build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subckt for $*"; cat build/netlist/$*.log; exit 1; }
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+# Magic leaves a script error in its log and still exits 0, so the recipe removes the old GDS and looks for both
+build/layout/%.gds: layout/%.tcl layout/common.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
+	@! grep -q '^Error' build/layout/$*.log || { grep '^Error' build/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no GDS for $*"; exit 1; }
+
+signoff-core: all
+	signoff run signoff/moire_rail_core.toml
+
+# the committed pictures in doc/layout come from this target
+layout-plots: layout
+	klayout -b -r layout/plot.py -rd cells="$(LAYOUTS)"
 
 sequencer: build/seq/sequencer.vvp
 
@@ -38,6 +57,7 @@ check: all sequencer-test
 
 signoff: all
 	signoff run $(CONFIG)
+	signoff run signoff/moire_rail_core.toml
 
 test: signoff
 	$(MAKE) check
