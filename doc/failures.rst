@@ -103,3 +103,22 @@ C at a    worst margin at the    worst margin, feedback loop  worst undershoot
 Ringing was read on the 20 mA and 0.1 mA plateaus of the load-step bench at all five corners for
 1.5 pF, and at every corner but ss_hot for 2 pF. 1.5 pF was kept, since a circuit that oscillates at a corner of its range is worse than two rows
 missed by up to 8 %. The undershoot and phase-margin rows stay open with the driver-input row.
+
+Low-frequency rejection over mismatch
+-------------------------------------
+The psrr bench at 10 mA read 68.3 dB at 10 kHz at ss_cold and 61.3 dB at ss_hot without mismatch,
+but its 20 mismatch samples spread from 47.4 to 74.1 dB at ss_cold and from 47.8 to 73.9 dB at
+ss_hot (schematic, sigma near 8 dB), so a 3-sigma sample would miss 45 dB. The cause was found by
+rerunning the worst samples with the mismatch of one cell, and then of one device pair, set to
+zero in a scratch copy. With the ripple cancellation cells (sense_slice, ffrc and injector) free
+of mismatch the worst ss_cold sample still read 47.4 dB, and with every cell free of mismatch but
+the error amplifier it read the same. With the error amplifier alone free of mismatch it read 68.2
+dB, and with only its NMOS output mirror (the 1 um by 0.5 um pair M16 and M17) keeping its
+mismatch it read 56.7 dB (52.9 dB for the second worst sample). The mirror's offset leaves part of
+the supply current that the folding sources inject into both branches uncancelled at node a, so it
+acts as an input-referred supply coupling of about -53 dB. The sense device, the servo and the
+injector's dc split move the 10 kHz figure by less than 0.1 dB.
+
+The fix belongs to the error amplifier (a mirror of larger area, or folding sources that carry
+less of the supply) and is not made here. The psrr_10khz row runs without mismatch, so it is met
+at every corner, but its mismatch spread stands as a risk.
