@@ -122,3 +122,73 @@ injector's dc split move the 10 kHz figure by less than 0.1 dB.
 The fix belongs to the error amplifier (a mirror of larger area, or folding sources that carry
 less of the supply) and is not made here. The psrr_10khz row runs without mismatch, so it is met
 at every corner, but its mismatch spread stands as a risk.
+
+Cancellation lost after a load step
+-----------------------------------
+After a 0.1 to 10 mA step that kept pg high, the step_burst bench read 20.3 dB at ss_hot (schematic,
+33.3 to 42.2 dB at the other corners). The pass gate g fell from 1.29 V to 0.80 V within the 1 us
+edge, while gf stayed within 20 mV of its old value for the 10 us of the run, since the gate filter
+has a time constant near 140 us. The sense device was nearly off, so the rejection was the loop's
+own.
+
+Holding gf a fixed offset from g in a scratch copy of the psrr bench at ss_hot and 10 mA showed how
+close gf must come before the cancellation counts. Without an offset it read 43.9 dB, with gf 30 mV
+above g 35.8 dB, 60 mV above 29.3 dB and 500 mV above 20.3 dB, and with gf 30, 60 and 100 mV below
+g 31.4, 26.1 and 21.8 dB. Overdriving the sense device is worse than leaving it off.
+
+A behavioural pull of gf onto g in a scratch copy of the step_burst bench made things worse (16.2 dB
+at ss_hot). With gf tracking g, the sense current rose to about 640 uA, but the coupling filter
+held the dc sink at its old current, so the extra current went into Md, z rose to vin and Mi took
+several milliamperes from vout. Pulling f onto z as well gave 33.9 dB.
+
+Two window detectors were therefore added to ffrc. Each is a pbias-fed PMOS pair whose heavier half
+is compared against a fraction of its own tail, and a pull-up on trk_b disables each one during
+wake-up, when the bypass is on instead.
+
+====================  ===============  ==================  =========================
+detector              trips when       window (dc)         action
+====================  ===============  ==================  =========================
+gate filter, down     gf above g       31 to 49 mV         gf joined to g (10 uA)
+gate filter, up       gf below g       31 to 65 mV         gf pulled up from vin
+coupling filter       z above f        101 to 121 mV       f joined to z
+====================  ===============  ==================  =========================
+
+The gate-filter windows were read over the five corners in a scratch dc sweep with g between 0.5
+and 0.8 V, and the coupling-filter window with f at 0.45 V. Nearer vin, at light load, the pair
+runs out of headroom and the window widens (up to 0.22 V at ss_cold with g at 1.1 V), so the
+detector errs towards doing nothing.
+
+gf is never pulled up through g, because current drawn from g at light load comes out 48 times
+larger at vout. The coupling-filter window has 38 kohm of source degeneration so that it stays above
+the 22 to 54 mV peak of 1 MHz ripple that z carries for a 20 mVpp supply ripple. Two earlier forms
+were run in scratch copies of the load_step bench at ff_hot (schematic). With f joined to z in both
+directions and gf tracked only downwards, the overshoot on the 20 to 0.1 mA step rose from 86 mV to
+426 mV. With gf left below g after the release, the sense device carried more than a sixteenth of
+the pass current, so the injector gave vout a negative output conductance, and z swung across f. A
+one-sided coupling-filter window brought the overshoot to 141 mV with ringing, and the up direction
+of the gate-filter window to 108 mV without it. After a release the injector now stays off until the
+coupling filter settles.
+
+Figures after the change (schematic, 10 mA unless named):
+
+========================================  ========  ========  ========  ========  ========
+figure                                    tt        ss_cold   ss_hot    ff_cold   ff_hot
+========================================  ========  ========  ========  ========  ========
+step_burst_psrr_db, before                37.4      33.3      20.3      42.2      33.7
+step_burst_psrr_db, after                 39.6      43.2      33.1      37.9      40.4
+burst_psrr_db, before                     33.5      25.7      17.7      39.3      32.3
+burst_psrr_db, after                      28.2      26.4      18.3      30.6      37.6
+psrr_1mhz_db, before                      37.3      37.3      43.9      36.8      38.5
+psrr_1mhz_db, after                       37.3      37.3      40.9      36.9      38.5
+psrr_1mhz_db, 20 samples, worst, after    36.8      35.8      38.0      36.4      38.0
+psrr_10khz_db, after                      70.2      68.4      61.4      70.1      67.9
+overshoot_mv (load_step), before          58.0      46.3      87.3      39.1      86.1
+overshoot_mv (load_step), after           69.2      54.7      99.5      50.5      107.1
+undershoot_mv (load_step), after          88.6      65.3      155.2     56.2      161.0
+========================================  ========  ========  ========  ========  ========
+
+The wake time is unchanged (0.70 us at tt, 0.85 us at ss_hot), quiescent current at tt rose from
+102.3 to 108.8 uA, and the phase margins at 0.1 mA moved by less than 0.7 degrees (tt and ff_hot,
+both loop breaks) and the driver-input margin at ff_cold and 20 mA from 7.5 to 7.3 degrees. The
+step_burst row is met at every corner. The burst row is still missed at ss_hot, where the sense
+branch is not up when pg rises, so the detectors have nothing to track yet.
