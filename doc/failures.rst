@@ -52,6 +52,12 @@ pull-up from vin to gf leaked about 7 nA into the 13 Mohm filter resistor. The p
 and the filter bypass is now on whenever the macro is not both enabled and in the window, so gf
 follows g to vin while the macro is off. gf then sits within 0.2 mV of g at that corner.
 
+The filter_leakage bench takes the offset from the operating point with the window detectors in
+place. At 0.1 and 10 mA gf sits within 0.18 mV of g at every corner (largest at ff_hot and 0.1 mA,
+-0.17 mV, where the operating point came from the 5 ms pseudo-transient), and f within 0.06 mV of
+z (schematic). For scale, the offset sweep of the next section moves the psrr bench's 1 MHz
+figure at ss_hot and 10 mA by 0.3 to 0.4 dB a millivolt.
+
 Unsettled operating points
 --------------------------
 At the hot corners at light load ngspice's Newton, gmin and source stepping failed, and its 10 us

@@ -1,0 +1,24 @@
+offset of the filtered sense gate gf against the pass gate g from leakage, iload param
+.include $ROOT/benches/fixture.spice
+.include $ROOT/spice/moire_rail.spice
+
+.param iload=0.1m
+
+vsupply vsrc 0 dc {vdd}
+xfixture vsrc vin vref ibias macro_fixture
+ven en 0 dc {vdig}
+xdut vin 0 vout vref ibias en pg moire_rail
+iload vout 0 dc {iload}
+
+.control
+save v(xdut.xcore.g) v(xdut.xcore.gf) v(xdut.xcore.z) v(xdut.xcore.f) v(pg)
+op
+* with no current in the 13 Mohm filter at dc, any offset is leakage into gf
+let gate = 1000 * (v(xdut.xcore.gf) - v(xdut.xcore.g))
+let coupling = 1000 * (v(xdut.xcore.f) - v(xdut.xcore.z))
+let good = v(pg)
+echo "gf_offset_mv = $&gate"
+echo "coupling_offset_mv = $&coupling"
+echo "pg_at_op = $&good"
+.endc
+.end
