@@ -55,7 +55,7 @@ follows g to vin while the macro is off. gf then sits within 0.2 mV of g at that
 The filter_leakage bench takes the offset from the operating point with the window detectors in
 place. At 0.1 and 10 mA gf sits within 0.18 mV of g at every corner (largest at ff_hot and 0.1 mA,
 -0.17 mV, where the operating point came from the 5 ms pseudo-transient), and f within 0.06 mV of
-z (schematic). For scale, the offset sweep of the next section moves the psrr bench's 1 MHz
+z (schematic). For scale, the offset sweep under 'Cancellation lost after a load step' moves the psrr bench's 1 MHz
 figure at ss_hot and 10 mA by 0.3 to 0.4 dB a millivolt.
 
 Unsettled operating points
@@ -198,3 +198,37 @@ The wake time is unchanged (0.70 us at tt, 0.85 us at ss_hot), quiescent current
 both loop breaks) and the driver-input margin at ff_cold and 20 mA from 7.5 to 7.3 degrees. The
 step_burst row is met at every corner. The burst row is still missed at ss_hot, where the sense
 branch is not up when pg rises, so the detectors have nothing to track yet.
+
+Spread of the 1 MHz rejection over corners
+------------------------------------------
+With the injector's drain moved from vout to vin in a scratch copy, the psrr bench at 10 mA read
+37.0 dB at tt, 29.4 at ss_cold, 20.3 at ss_hot, 41.3 at ff_cold and 30.1 at ff_hot (schematic),
+against 37.3, 37.3, 43.9, 36.8 and 38.5 dB with it. The cancellation seemed to carry the row at
+ss_hot, add nothing at tt and overcorrect at ff_cold. Its own ratio does not spread that way. The
+sense_drain bench, which holds vout and g and reads the injected current against the pass
+ripple at 1 MHz, gives a ratio between 0.982 (ff_hot) and 1.017 (ss_cold) with under 1 degree of
+phase at every corner.
+
+The spread comes from supply ripple that reaches vout through the bias cell and the error
+amplifier. In a scratch copy with bias, error_amp, enable and both pg comparators fed from a
+supply without ripple, and ffrc and the injector given a pbias diode of their own on vin, the psrr
+bench read the figures below.
+
+=========  =======================  ======================  ===================
+corner     injector to vout (dB)    injector to vin (dB)    macro as drawn (dB)
+=========  =======================  ======================  ===================
+tt         58.0                     31.7                    37.3
+ss_cold    58.3                     29.4                    37.3
+ss_hot     49.6                     20.0                    43.9
+ff_cold    61.0                     33.4                    36.8
+ff_hot     54.0                     30.1                    38.5
+=========  =======================  ======================  ===================
+
+The cancellation removes 26 to 30 dB of the pass ripple at every corner. The path through the
+bias and amplifier cells adds a term whose phase against the pass ripple changes with the corner,
+so it helps at ss_hot and hurts at ff_cold, and it matches the open compensation-node ripple of 1.6
+to 3.5 % of vin. Moving only the bias, enable and comparator cells to the quiet supply gave 48.2 dB
+at tt and 50.3 dB at ff_cold, so both the bias cell and the amplifier contribute. A 2 pF capacitor
+from pbias (and from pcas) to vin changed the figures by less than 2 dB, and 5 pF from ncas to
+vss lowered them by 1 to 11 dB, so neither bias node alone is the path. The fix lies in those
+cells and is not made here.
