@@ -202,8 +202,9 @@ branch is not up when pg rises, so the detectors have nothing to track yet.
 Spread of the 1 MHz rejection over corners
 ------------------------------------------
 With the injector's drain moved from vout to vin in a scratch copy, the psrr bench at 10 mA read
-37.0 dB at tt, 29.4 at ss_cold, 20.3 at ss_hot, 41.3 at ff_cold and 30.1 at ff_hot (schematic),
-against 37.3, 37.3, 43.9, 36.8 and 38.5 dB with it. The cancellation seemed to carry the row at
+37.0 dB at tt, 33.1 at ss_cold, 20.3 at ss_hot, 41.3 at ff_cold and 33.6 at ff_hot (schematic,
+cells as they stood before the window detectors), against 37.3, 37.3, 43.9, 36.8 and 38.5 dB with
+it. The cancellation seemed to carry the row at
 ss_hot, add nothing at tt and overcorrect at ff_cold. Its own ratio does not spread that way. The
 sense_drain bench, which holds vout and g and reads the injected current against the pass
 ripple at 1 MHz, gives a ratio between 0.982 (ff_hot) and 1.017 (ss_cold) with under 1 degree of
