@@ -53,9 +53,8 @@ and the filter bypass is now on whenever the macro is not both enabled and in th
 follows g to vin while the macro is off. gf then sits within 0.2 mV of g at that corner.
 
 The filter_leakage bench takes the offset from the operating point with the window detectors in
-place. At 0.1 and 10 mA gf sits within 0.18 mV of g at every corner (largest at ff_hot and 0.1 mA,
--0.17 mV, where the operating point came from the 5 ms pseudo-transient), and f within 0.06 mV of
-z (schematic). For scale, the offset sweep under 'Cancellation lost after a load step' moves the psrr bench's 1 MHz
+place. At 0.1 and 10 mA gf sits within 0.12 mV of g at every corner (largest at ss_hot and 10 mA),
+and f within 0.06 mV of z (schematic). For scale, the offset sweep under 'Cancellation lost after a load step' moves the psrr bench's 1 MHz
 figure at ss_hot and 10 mA by 0.3 to 0.4 dB a millivolt.
 
 Unsettled operating points
@@ -147,33 +146,42 @@ at ss_hot). With gf tracking g, the sense current rose to about 640 uA, but the 
 held the dc sink at its old current, so the extra current went into Md, z rose to vin and Mi took
 several milliamperes from vout. Pulling f onto z as well gave 33.9 dB.
 
-Two window detectors were therefore added to ffrc. Each is a pbias-fed PMOS pair whose heavier half
-is compared against a fraction of its own tail, and a pull-up on trk_b disables each one during
+Two window detectors were therefore added to ffrc. Each is a PMOS pair whose heavier half is
+compared against a fraction of its own tail, and a pull-up on trk_b disables each one during
 wake-up, when the bypass is on instead.
 
 ====================  ===============  ==================  =========================
-detector              trips when       window (dc)         action
+detector              trips when       window              action
 ====================  ===============  ==================  =========================
-gate filter, down     gf above g       31 to 49 mV         gf joined to g (10 uA)
-gate filter, up       gf below g       31 to 65 mV         gf pulled up from vin
-coupling filter       z above f        101 to 121 mV       f joined to z
+gate filter, down     gf above g       32 to 44 mV         gf joined to g (10 uA)
+gate filter, up       gf below g       32 to 44 mV         gf pulled up from vin
+coupling filter       z above f        90 to 116 mV        f joined to z
 ====================  ===============  ==================  =========================
 
-The gate-filter windows were read over the five corners in a scratch dc sweep with g between 0.5
-and 0.8 V, and the coupling-filter window with f at 0.45 V. Nearer vin, at light load, the pair
-runs out of headroom and the window widens (up to 0.22 V at ss_cold with g at 1.1 V), so the
-detector errs towards doing nothing.
+The windows are the tracking_window bench's at the five corners, with g and gf at 0.8 V and z and
+f at 0.45 V. Over 20 mismatch samples at ss_hot they spread from 34 to 55 mV (down), 31 to 62 mV
+(up) and 85 to 139 mV (coupling). Nearer vin, at light load, the gate-filter pair runs out of
+headroom and its window widens (up to 0.22 V at ss_cold with g at 1.1 V in a scratch sweep), so
+the detector errs towards doing nothing.
 
 gf is never pulled up through g, because current drawn from g at light load comes out 48 times
-larger at vout. The coupling-filter window has 38 kohm of source degeneration so that it stays above
-the 22 to 54 mV peak of 1 MHz ripple that z carries for a 20 mVpp supply ripple. Two earlier forms
-were run in scratch copies of the load_step bench at ff_hot (schematic). With f joined to z in both
-directions and gf tracked only downwards, the overshoot on the 20 to 0.1 mA step rose from 86 mV to
-426 mV. With gf left below g after the release, the sense device carried more than a sixteenth of
-the pass current, so the injector gave vout a negative output conductance, and z swung across f. A
-one-sided coupling-filter window brought the overshoot to 141 mV with ringing, and the up direction
-of the gate-filter window to 108 mV without it. After a release the injector now stays off until the
-coupling filter settles.
+larger at vout. The coupling-filter window has 76 kohm of source degeneration so that it stays
+above the 22 to 54 mV peak of 1 MHz ripple that z carries for a 20 mVpp supply ripple. Two earlier
+forms were run in scratch copies of the load_step bench at ff_hot (schematic). With f joined to z
+in both directions and gf tracked only downwards, the overshoot on the 20 to 0.1 mA step rose from
+86 mV to 426 mV. With gf left below g after the release, the sense device carried more than a
+sixteenth of the pass current, so the injector gave vout a negative output conductance, and z swung
+across f. A one-sided coupling-filter window brought the overshoot to 141 mV with ringing, and the
+up direction of the gate-filter window to 108 mV without it. After a release the injector now
+stays off until the coupling filter settles.
+
+The first detectors drew their 14 tail and reference units from pbias. Units 0.5 um wide and 2 um
+long left a mismatch sigma of 18 to 30 mV on the windows at tt, with one of 20 samples at 10 mV.
+Units 1 um wide and 4 um long, with mirrors 4 um by 4 um, brought the sigma to 5 to 11 mV, but
+their gates on pbias lowered the psrr bench's 1 MHz figure at ss_hot from 40.9 to 33.8 dB, since
+the bias line carries part of the supply ripple that reaches vout (see the next section). The
+units now hang on a local diode pd fed by one small device on nbias, which restores 44.8 dB and
+leaves the sigma at 6 to 13 mV.
 
 Figures after the change (schematic, 10 mA unless named):
 
@@ -181,21 +189,22 @@ Figures after the change (schematic, 10 mA unless named):
 figure                                    tt        ss_cold   ss_hot    ff_cold   ff_hot
 ========================================  ========  ========  ========  ========  ========
 step_burst_psrr_db, before                37.4      33.3      20.3      42.2      33.7
-step_burst_psrr_db, after                 39.6      43.2      33.1      37.9      40.4
+step_burst_psrr_db, after                 39.5      41.7      32.9      37.8      40.2
 burst_psrr_db, before                     33.5      25.7      17.7      39.3      32.3
-burst_psrr_db, after                      28.2      26.4      18.3      30.6      37.6
+burst_psrr_db, after                      28.4      26.8      16.9      30.6      37.1
 psrr_1mhz_db, before                      37.3      37.3      43.9      36.8      38.5
-psrr_1mhz_db, after                       37.3      37.3      40.9      36.9      38.5
-psrr_1mhz_db, 20 samples, worst, after    36.8      35.8      38.0      36.4      38.0
+psrr_1mhz_db, after                       37.4      37.4      44.8      36.9      38.7
+psrr_1mhz_db, 20 samples, worst, after    36.8      36.0      39.8      36.4      37.9
 psrr_10khz_db, after                      70.2      68.4      61.4      70.1      67.9
 overshoot_mv (load_step), before          58.0      46.3      87.3      39.1      86.1
-overshoot_mv (load_step), after           69.2      54.7      99.5      50.5      107.1
-undershoot_mv (load_step), after          88.6      65.3      155.2     56.2      161.0
+overshoot_mv (load_step), after           69.3      54.7      99.6      50.6      107.3
+undershoot_mv (load_step), before         88.4      65.3      155.0     56.1      160.4
+undershoot_mv (load_step), after          88.7      65.4      155.4     56.2      161.1
 ========================================  ========  ========  ========  ========  ========
 
-The wake time is unchanged (0.70 us at tt, 0.85 us at ss_hot), quiescent current at tt rose from
-102.3 to 108.8 uA, and the phase margins at 0.1 mA moved by less than 0.7 degrees (tt and ff_hot,
-both loop breaks) and the driver-input margin at ff_cold and 20 mA from 7.5 to 7.3 degrees. The
+The wake time is unchanged (0.70 us at tt, 0.84 us at ss_hot), and quiescent current at tt rose
+from 102.3 to 107.5 uA. The phase margins at 0.1 mA moved by less than 0.4 degrees (tt and ff_hot,
+both loop breaks), and the driver-input margin at ff_cold and 20 mA from 7.5 to 7.4 degrees. The
 step_burst row is met at every corner. The burst row is still missed at ss_hot, where the sense
 branch is not up when pg rises, so the detectors have nothing to track yet.
 

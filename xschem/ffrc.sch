@@ -213,12 +213,12 @@ C {devices/lab_pin.sym} 3220 1290 0 0 {name=l155 lab=f}
 C {devices/lab_pin.sym} 3220 1320 0 0 {name=l156 lab=vin}
 T {p side of the bypass} 3240 1300 0 0 0.2 0.2 {}
 T {gate filter tracking, gf follows g while they differ by far more than ripple explains} 4000 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4000 0 0 0 {name=M28[2:0] L=2 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 0 0 0 {name=M28[2:0] L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4020 30 0 0 {name=l157 lab=ta}
-C {devices/lab_pin.sym} 3980 0 0 0 {name=l158 lab=pbias}
+C {devices/lab_pin.sym} 3980 0 0 0 {name=l158 lab=pd}
 C {devices/lab_pin.sym} 4020 -30 0 0 {name=l159 lab=vin}
 C {devices/lab_pin.sym} 4020 0 0 0 {name=l160 lab=vin}
-T {window tail, three pbias units, about 2 uA} 4040 -20 0 0 0.2 0.2 {}
+T {window tail, three units of the local diode pd, about 1.5 uA} 4040 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4000 160 0 0 {name=M29 L=1 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4020 190 0 0 {name=l161 lab=da}
 C {devices/lab_pin.sym} 3980 160 0 0 {name=l162 lab=g}
@@ -231,30 +231,30 @@ C {devices/lab_pin.sym} 3980 320 0 0 {name=l166 lab=gf}
 C {devices/lab_pin.sym} 4020 290 0 0 {name=l167 lab=ta}
 C {devices/lab_pin.sym} 4020 320 0 0 {name=l168 lab=ta}
 T {matched to M29} 4040 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4000 480 0 0 {name=M31 L=1 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4000 480 0 0 {name=M31 L=4 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4020 450 0 0 {name=l169 lab=da}
 C {devices/lab_pin.sym} 3980 480 0 0 {name=l170 lab=da}
 C {devices/lab_pin.sym} 4020 510 0 0 {name=l171 lab=vss}
 C {devices/lab_pin.sym} 4020 480 0 0 {name=l172 lab=vss}
 T {lvt diode, its low vgs keeps the pair in saturation with g near 0.3 V} 4040 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4000 640 0 0 {name=M32 L=1 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4000 640 0 0 {name=M32 L=4 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4020 610 0 0 {name=l173 lab=dx}
 C {devices/lab_pin.sym} 3980 640 0 0 {name=l174 lab=dx}
 C {devices/lab_pin.sym} 4020 670 0 0 {name=l175 lab=vss}
 C {devices/lab_pin.sym} 4020 640 0 0 {name=l176 lab=vss}
 T {matched to M31, so both halves of the pair see the same drain} 4040 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4000 800 0 0 {name=M33 L=1 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4000 800 0 0 {name=M33 L=4 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4020 770 0 0 {name=l177 lab=ya}
 C {devices/lab_pin.sym} 3980 800 0 0 {name=l178 lab=da}
 C {devices/lab_pin.sym} 4020 830 0 0 {name=l179 lab=vss}
 C {devices/lab_pin.sym} 4020 800 0 0 {name=l180 lab=vss}
 T {copy of the g half} 4040 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4000 960 0 0 {name=M34[1:0] L=2 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 960 0 0 {name=M34[1:0] L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4020 990 0 0 {name=l181 lab=ya}
-C {devices/lab_pin.sym} 3980 960 0 0 {name=l182 lab=pbias}
+C {devices/lab_pin.sym} 3980 960 0 0 {name=l182 lab=pd}
 C {devices/lab_pin.sym} 4020 930 0 0 {name=l183 lab=vin}
 C {devices/lab_pin.sym} 4020 960 0 0 {name=l184 lab=vin}
-T {two units against the tail's three, ya falls once gf is 30 to 50 mV above g} 4040 940 0 0 0.2 0.2 {}
+T {two units against the tail's three, ya falls once gf is 35 to 50 mV above g} 4040 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4000 1120 0 0 {name=M35 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4020 1150 0 0 {name=l185 lab=ya}
 C {devices/lab_pin.sym} 3980 1120 0 0 {name=l186 lab=trk_b}
@@ -298,18 +298,18 @@ C {devices/lab_pin.sym} 4020 2050 0 0 {name=l211 lab=g}
 C {devices/lab_pin.sym} 4020 2080 0 0 {name=l212 lab=vin}
 T {p side, for g and gf near vin} 4040 2060 0 0 0.2 0.2 {}
 T {gf below g} 4800 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4800 0 0 0 {name=M42 L=1 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4800 0 0 0 {name=M42 L=4 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4820 -30 0 0 {name=l213 lab=yu}
 C {devices/lab_pin.sym} 4780 0 0 0 {name=l214 lab=dx}
 C {devices/lab_pin.sym} 4820 30 0 0 {name=l215 lab=vss}
 C {devices/lab_pin.sym} 4820 0 0 0 {name=l216 lab=vss}
 T {copy of the gf half} 4840 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4800 160 0 0 {name=M43[1:0] L=2 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4800 160 0 0 {name=M43[1:0] L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4820 190 0 0 {name=l217 lab=yu}
-C {devices/lab_pin.sym} 4780 160 0 0 {name=l218 lab=pbias}
+C {devices/lab_pin.sym} 4780 160 0 0 {name=l218 lab=pd}
 C {devices/lab_pin.sym} 4820 130 0 0 {name=l219 lab=vin}
 C {devices/lab_pin.sym} 4820 160 0 0 {name=l220 lab=vin}
-T {two units, yu falls once gf is 30 to 50 mV below g} 4840 140 0 0 0.2 0.2 {}
+T {two units, yu falls once gf is 35 to 50 mV below g} 4840 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4800 320 0 0 {name=M44 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4820 350 0 0 {name=l221 lab=yu}
 C {devices/lab_pin.sym} 4780 320 0 0 {name=l222 lab=trk_b}
@@ -347,23 +347,23 @@ C {devices/lab_pin.sym} 4820 1090 0 0 {name=l243 lab=vin}
 C {devices/lab_pin.sym} 4820 1120 0 0 {name=l244 lab=vin}
 T {raises gf from vin, not from g, since a pull on g at light load comes out 48 times larger at vout} 4840 1100 0 0 0.2 0.2 {}
 T {coupling filter tracking, f follows z while the injector takes more than its share} 5600 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5600 0 0 0 {name=M50[1:0] L=2 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 5600 0 0 0 {name=M50[1:0] L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 5620 30 0 0 {name=l245 lab=tb1}
-C {devices/lab_pin.sym} 5580 0 0 0 {name=l246 lab=pbias}
+C {devices/lab_pin.sym} 5580 0 0 0 {name=l246 lab=pd}
 C {devices/lab_pin.sym} 5620 -30 0 0 {name=l247 lab=vin}
 C {devices/lab_pin.sym} 5620 0 0 0 {name=l248 lab=vin}
-T {split tail, two pbias units a side} 5640 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5600 160 0 0 {name=M51[1:0] L=2 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {split tail, two units of pd a side} 5640 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5600 160 0 0 {name=M51[1:0] L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 5620 190 0 0 {name=l249 lab=tb2}
-C {devices/lab_pin.sym} 5580 160 0 0 {name=l250 lab=pbias}
+C {devices/lab_pin.sym} 5580 160 0 0 {name=l250 lab=pd}
 C {devices/lab_pin.sym} 5620 130 0 0 {name=l251 lab=vin}
 C {devices/lab_pin.sym} 5620 160 0 0 {name=l252 lab=vin}
 T {matched to M50} 5640 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 5600 320 0 0 {name=R15 L=40 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 5600 320 0 0 {name=R15 L=80 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 5600 290 0 0 {name=l253 lab=tb1}
 C {devices/lab_pin.sym} 5600 350 0 0 {name=l254 lab=tb2}
 C {devices/lab_pin.sym} 5580 320 0 0 {name=l255 lab=vin}
-T {40 um, about 38 kohm of degeneration, widens the window to about 0.1 V, past the 25 to 55 mV of ripple on z} 5640 300 0 0 0.2 0.2 {}
+T {80 um, about 76 kohm of degeneration, widens the window to about 0.1 V, past the 25 to 55 mV of ripple on z} 5640 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5600 480 0 0 {name=M52 L=1 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 5620 510 0 0 {name=l256 lab=db1}
 C {devices/lab_pin.sym} 5580 480 0 0 {name=l257 lab=z}
@@ -376,27 +376,27 @@ C {devices/lab_pin.sym} 5580 640 0 0 {name=l261 lab=f}
 C {devices/lab_pin.sym} 5620 610 0 0 {name=l262 lab=tb2}
 C {devices/lab_pin.sym} 5620 640 0 0 {name=l263 lab=tb2}
 T {matched to M52} 5640 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 5600 800 0 0 {name=M54 L=1 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 5600 800 0 0 {name=M54 L=4 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 5620 770 0 0 {name=l264 lab=db1}
 C {devices/lab_pin.sym} 5580 800 0 0 {name=l265 lab=db1}
 C {devices/lab_pin.sym} 5620 830 0 0 {name=l266 lab=vss}
 C {devices/lab_pin.sym} 5620 800 0 0 {name=l267 lab=vss}
 T {load of the z half, so both halves see the same drain} 5640 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 5600 960 0 0 {name=M55 L=1 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 5600 960 0 0 {name=M55 L=4 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 5620 930 0 0 {name=l268 lab=db2}
 C {devices/lab_pin.sym} 5580 960 0 0 {name=l269 lab=db2}
 C {devices/lab_pin.sym} 5620 990 0 0 {name=l270 lab=vss}
 C {devices/lab_pin.sym} 5620 960 0 0 {name=l271 lab=vss}
 T {diode of the f half} 5640 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 5600 1120 0 0 {name=M56 L=1 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 5600 1120 0 0 {name=M56 L=4 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 5620 1090 0 0 {name=l272 lab=yb}
 C {devices/lab_pin.sym} 5580 1120 0 0 {name=l273 lab=db2}
 C {devices/lab_pin.sym} 5620 1150 0 0 {name=l274 lab=vss}
 C {devices/lab_pin.sym} 5620 1120 0 0 {name=l275 lab=vss}
 T {copy of the f half} 5640 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5600 1280 0 0 {name=M57[2:0] L=2 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 5600 1280 0 0 {name=M57[2:0] L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 5620 1310 0 0 {name=l276 lab=yb}
-C {devices/lab_pin.sym} 5580 1280 0 0 {name=l277 lab=pbias}
+C {devices/lab_pin.sym} 5580 1280 0 0 {name=l277 lab=pd}
 C {devices/lab_pin.sym} 5620 1250 0 0 {name=l278 lab=vin}
 C {devices/lab_pin.sym} 5620 1280 0 0 {name=l279 lab=vin}
 T {three units against the tail's four, yb falls once z is about 0.1 V above f} 5640 1260 0 0 0.2 0.2 {}
@@ -443,3 +443,16 @@ C {devices/lab_pin.sym} 6380 960 0 0 {name=l305 lab=join_b}
 C {devices/lab_pin.sym} 6420 930 0 0 {name=l306 lab=f}
 C {devices/lab_pin.sym} 6420 960 0 0 {name=l307 lab=vin}
 T {p side of the switch} 6440 940 0 0 0.2 0.2 {}
+T {window bias} 6400 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6400 1280 0 0 {name=M65 L=8 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 6420 1250 0 0 {name=l308 lab=pd}
+C {devices/lab_pin.sym} 6380 1280 0 0 {name=l309 lab=nbias}
+C {devices/lab_pin.sym} 6420 1310 0 0 {name=l310 lab=vss}
+C {devices/lab_pin.sym} 6420 1280 0 0 {name=l311 lab=vss}
+T {about 0.5 uA from nbias, one small gate on the bias line} 6440 1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 6400 1440 0 0 {name=M66 L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 6420 1470 0 0 {name=l312 lab=pd}
+C {devices/lab_pin.sym} 6380 1440 0 0 {name=l313 lab=pd}
+C {devices/lab_pin.sym} 6420 1410 0 0 {name=l314 lab=vin}
+C {devices/lab_pin.sym} 6420 1440 0 0 {name=l315 lab=vin}
+T {local diode, one unit, so that the 14 window units do not load pbias and move the 1 MHz rejection} 6440 1420 0 0 0.2 0.2 {}
