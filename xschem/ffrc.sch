@@ -254,7 +254,7 @@ C {devices/lab_pin.sym} 4020 990 0 0 {name=l181 lab=ya}
 C {devices/lab_pin.sym} 3980 960 0 0 {name=l182 lab=pd}
 C {devices/lab_pin.sym} 4020 930 0 0 {name=l183 lab=vin}
 C {devices/lab_pin.sym} 4020 960 0 0 {name=l184 lab=vin}
-T {two units against the tail's three, ya falls once gf is 35 to 50 mV above g} 4040 940 0 0 0.2 0.2 {}
+T {two units against the tail's three, ya falls once gf is 30 to 50 mV above g} 4040 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4000 1120 0 0 {name=M35 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4020 1150 0 0 {name=l185 lab=ya}
 C {devices/lab_pin.sym} 3980 1120 0 0 {name=l186 lab=trk_b}
@@ -309,7 +309,7 @@ C {devices/lab_pin.sym} 4820 190 0 0 {name=l217 lab=yu}
 C {devices/lab_pin.sym} 4780 160 0 0 {name=l218 lab=pd}
 C {devices/lab_pin.sym} 4820 130 0 0 {name=l219 lab=vin}
 C {devices/lab_pin.sym} 4820 160 0 0 {name=l220 lab=vin}
-T {two units, yu falls once gf is 35 to 50 mV below g} 4840 140 0 0 0.2 0.2 {}
+T {two units, yu falls once gf is 30 to 50 mV below g} 4840 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4800 320 0 0 {name=M44 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4820 350 0 0 {name=l221 lab=yu}
 C {devices/lab_pin.sym} 4780 320 0 0 {name=l222 lab=trk_b}
