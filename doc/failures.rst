@@ -89,6 +89,13 @@ and a steered form of the sources failed the same way. A third try, four times t
 of vb with no switch, left the row at 17.6 dB, so z and its 33 pF set the start. The burst row
 stays open.
 
+With the window detectors in place (see below) the row reads 16.9 dB at ss_hot. They act only
+after pg rises, and vb then still needs about 7 us to come up, so the sense branch stays collapsed
+for most of the window. In scratch copies at ss_hot, four times the permanent bias of vb gave 23.3
+dB, the same with R5 bypassed while trk is high, and eight times the bias 18.1 dB. A figure that
+falls as the bias rises is no fix, so none of these was kept. Joining f to z in both directions
+gave 17.4 dB, and 22.4 dB with the fourfold bias.
+
 Oscillation at the fast cold corner
 -----------------------------------
 With 1 pF at the error amplifier output, double injection at the driver input read 1.4 degrees at
