@@ -52,6 +52,11 @@ pull-up from vin to gf leaked about 7 nA into the 13 Mohm filter resistor. The p
 and the filter bypass is now on whenever the macro is not both enabled and in the window, so gf
 follows g to vin while the macro is off. gf then sits within 0.2 mV of g at that corner.
 
+The filter_leakage bench takes the offset from the operating point with the window detectors in
+place. At 0.1 and 10 mA gf sits within 0.12 mV of g at every corner (largest at ss_hot and 10 mA),
+and f within 0.06 mV of z (schematic). For scale, the offset sweep under 'Cancellation lost after a load step' moves the psrr bench's 1 MHz
+figure at ss_hot and 10 mA by 0.3 to 0.4 dB a millivolt.
+
 Unsettled operating points
 --------------------------
 At the hot corners at light load ngspice's Newton, gmin and source stepping failed, and its 10 us
@@ -83,6 +88,13 @@ corner, and the 5 ms pseudo-transient that then ran did not finish in 15 minutes
 and a steered form of the sources failed the same way. A third try, four times the permanent bias
 of vb with no switch, left the row at 17.6 dB, so z and its 33 pF set the start. The burst row
 stays open.
+
+With the window detectors in place (see below) the row reads 16.9 dB at ss_hot. They act only
+after pg rises, and vb then still needs about 7 us to come up, so the sense branch stays collapsed
+for most of the window. In scratch copies at ss_hot, four times the permanent bias of vb gave 23.3
+dB, the same with R5 bypassed while trk is high, and eight times the bias 18.1 dB. A figure that
+falls as the bias rises is no fix, so none of these was kept. Joining f to z in both directions
+gave 17.4 dB, and 22.4 dB with the fourfold bias.
 
 Oscillation at the fast cold corner
 -----------------------------------
@@ -137,3 +149,137 @@ Lead capacitor larger than the generator allows
 The kit's MIM generator limits a cap_mim_m3_1 to 30 um on a side, while the injector's lead
 capacitor is 38 um square. The injector script raises the generator's own size limits for that
 device, and the result passes the kit's DRC and matches in LVS.
+
+Low-frequency rejection over mismatch
+-------------------------------------
+The psrr bench at 10 mA read 68.3 dB at 10 kHz at ss_cold and 61.3 dB at ss_hot without mismatch,
+but its 20 mismatch samples spread from 47.4 to 74.1 dB at ss_cold and from 47.8 to 73.9 dB at
+ss_hot (schematic, sigma near 8 dB), so a 3-sigma sample would miss 45 dB. The cause was found by
+rerunning the worst samples with the mismatch of one cell, and then of one device pair, set to
+zero in a scratch copy. With the ripple cancellation cells (sense_slice, ffrc and injector) free
+of mismatch the worst ss_cold sample still read 47.4 dB, and with every cell free of mismatch but
+the error amplifier it read the same. With the error amplifier alone free of mismatch it read 68.2
+dB, and with only its NMOS output mirror (the 1 um by 0.5 um pair M16 and M17) keeping its
+mismatch it read 56.7 dB (52.9 dB for the second worst sample). The mirror's offset leaves part of
+the supply current that the folding sources inject into both branches uncancelled at node a, so it
+acts as an input-referred supply coupling of about -53 dB. The sense device, the servo and the
+injector's dc split move the 10 kHz figure by less than 0.1 dB.
+
+The fix belongs to the error amplifier (a mirror of larger area, or folding sources that carry
+less of the supply) and is not made here. The psrr_10khz row runs without mismatch, so it is met
+at every corner, but its mismatch spread stands as a risk.
+
+Cancellation lost after a load step
+-----------------------------------
+After a 0.1 to 10 mA step that kept pg high, the step_burst bench read 20.3 dB at ss_hot (schematic,
+33.3 to 42.2 dB at the other corners). The pass gate g fell from 1.29 V to 0.80 V within the 1 us
+edge, while gf stayed within 20 mV of its old value for the 10 us of the run, since the gate filter
+has a time constant near 140 us. The sense device was nearly off, so the rejection was the loop's
+own.
+
+Holding gf a fixed offset from g in a scratch copy of the psrr bench at ss_hot and 10 mA showed how
+close gf must come before the cancellation counts. Without an offset it read 43.9 dB, with gf 30 mV
+above g 35.8 dB, 60 mV above 29.3 dB and 500 mV above 20.3 dB, and with gf 30, 60 and 100 mV below
+g 31.4, 26.1 and 21.8 dB. Overdriving the sense device is worse than leaving it off.
+
+A behavioural pull of gf onto g in a scratch copy of the step_burst bench made things worse (16.2 dB
+at ss_hot). With gf tracking g, the sense current rose to about 640 uA, but the coupling filter
+held the dc sink at its old current, so the extra current went into Md, z rose to vin and Mi took
+several milliamperes from vout. Pulling f onto z as well gave 33.9 dB.
+
+Two window detectors were therefore added to ffrc. Each is a PMOS pair whose heavier half is
+compared against a fraction of its own tail, and a pull-up on trk_b disables each one during
+wake-up, when the bypass is on instead.
+
+====================  ===============  ==================  =========================
+detector              trips when       window              action
+====================  ===============  ==================  =========================
+gate filter, down     gf above g       32 to 44 mV         gf joined to g (10 uA)
+gate filter, up       gf below g       32 to 44 mV         gf pulled up from vin
+coupling filter       z above f        90 to 116 mV        f joined to z
+====================  ===============  ==================  =========================
+
+The windows are the tracking_window bench's at the five corners, with g and gf at 0.8 V and z and
+f at 0.45 V. Over 20 mismatch samples at ss_hot they spread from 34 to 55 mV (down), 31 to 62 mV
+(up) and 85 to 139 mV (coupling). Nearer vin, at light load, the gate-filter pair runs out of
+headroom and its window widens (up to 0.22 V at ss_cold with g at 1.1 V in a scratch sweep), so
+the detector errs towards doing nothing.
+
+gf is never pulled up through g, because current drawn from g at light load comes out 48 times
+larger at vout. The coupling-filter window has 76 kohm of source degeneration so that it stays
+above the 22 to 54 mV peak of 1 MHz ripple that z carries for a 20 mVpp supply ripple. Two earlier
+forms were run in scratch copies of the load_step bench at ff_hot (schematic). With f joined to z
+in both directions and gf tracked only downwards, the overshoot on the 20 to 0.1 mA step rose from
+86 mV to 426 mV. With gf left below g after the release, the sense device carried more than a
+sixteenth of the pass current, so the injector gave vout a negative output conductance, and z swung
+across f. A one-sided coupling-filter window brought the overshoot to 141 mV with ringing, and the
+up direction of the gate-filter window to 108 mV without it. After a release the injector now
+stays off until the coupling filter settles.
+
+The first detectors drew their 14 tail and reference units from pbias. Units 0.5 um wide and 2 um
+long left a mismatch sigma of 18 to 30 mV on the windows at tt, with one of 20 samples at 10 mV.
+Units 1 um wide and 4 um long, with mirrors 4 um by 4 um, brought the sigma to 5 to 11 mV, but
+their gates on pbias lowered the psrr bench's 1 MHz figure at ss_hot from 40.9 to 33.8 dB, since
+the bias line carries part of the supply ripple that reaches vout (see the next section). The
+units now hang on a local diode pd fed by one small device on nbias, which restores 44.8 dB and
+leaves the sigma at 6 to 13 mV.
+
+Figures after the change (schematic, 10 mA unless named):
+
+========================================  ========  ========  ========  ========  ========
+figure                                    tt        ss_cold   ss_hot    ff_cold   ff_hot
+========================================  ========  ========  ========  ========  ========
+step_burst_psrr_db, before                37.4      33.3      20.3      42.2      33.7
+step_burst_psrr_db, after                 39.5      41.7      32.9      37.8      40.2
+burst_psrr_db, before                     33.5      25.7      17.7      39.3      32.3
+burst_psrr_db, after                      28.4      26.8      16.9      30.6      37.1
+psrr_1mhz_db, before                      37.3      37.3      43.9      36.8      38.5
+psrr_1mhz_db, after                       37.4      37.4      44.8      36.9      38.7
+psrr_1mhz_db, 20 samples, worst, after    36.8      36.0      39.8      36.4      37.9
+psrr_10khz_db, after                      70.2      68.4      61.4      70.1      67.9
+overshoot_mv (load_step), before          58.0      46.3      87.3      39.1      86.1
+overshoot_mv (load_step), after           69.3      54.7      99.6      50.6      107.3
+undershoot_mv (load_step), before         88.4      65.3      155.0     56.1      160.4
+undershoot_mv (load_step), after          88.7      65.4      155.4     56.2      161.1
+========================================  ========  ========  ========  ========  ========
+
+The wake time is unchanged (0.70 us at tt, 0.84 us at ss_hot), and quiescent current at tt rose
+from 102.3 to 107.5 uA. The phase margins at 0.1 mA moved by less than 0.4 degrees (tt and ff_hot,
+both loop breaks), and the driver-input margin at ff_cold and 20 mA from 7.5 to 7.4 degrees. The
+step_burst row is met at every corner. The burst row is still missed at ss_hot, where the sense
+branch is not up when pg rises, so the detectors have nothing to track yet.
+
+Spread of the 1 MHz rejection over corners
+------------------------------------------
+With the injector's drain moved from vout to vin in a scratch copy, the psrr bench at 10 mA read
+37.0 dB at tt, 33.1 at ss_cold, 20.3 at ss_hot, 41.3 at ff_cold and 33.6 at ff_hot (schematic,
+cells as they stood before the window detectors), against 37.3, 37.3, 43.9, 36.8 and 38.5 dB with
+it. The cancellation seemed to carry the row at
+ss_hot, add nothing at tt and overcorrect at ff_cold. Its own ratio does not spread that way. The
+sense_drain bench, which holds vout and g and reads the injected current against the pass
+ripple at 1 MHz, gives a ratio between 0.982 (ff_hot) and 1.017 (ss_cold) with under 1 degree of
+phase at every corner.
+
+The spread comes from supply ripple that reaches vout through the bias cell and the error
+amplifier. In a scratch copy with bias, error_amp, enable and both pg comparators fed from a
+supply without ripple, and ffrc and the injector given a pbias diode of their own on vin, the psrr
+bench read the figures below.
+
+=========  =======================  ======================  ===================
+corner     injector to vout (dB)    injector to vin (dB)    macro as drawn (dB)
+=========  =======================  ======================  ===================
+tt         58.0                     31.7                    37.3
+ss_cold    58.3                     29.4                    37.3
+ss_hot     49.6                     20.0                    43.9
+ff_cold    61.0                     33.4                    36.8
+ff_hot     54.0                     30.1                    38.5
+=========  =======================  ======================  ===================
+
+The cancellation removes 26 to 30 dB of the pass ripple at every corner. The path through the
+bias and amplifier cells adds a term whose phase against the pass ripple changes with the corner,
+so it helps at ss_hot and hurts at ff_cold, and it matches the open compensation-node ripple of 1.6
+to 3.5 % of vin. Moving only the bias, enable and comparator cells to the quiet supply gave 48.2 dB
+at tt and 50.3 dB at ff_cold, so both the bias cell and the amplifier contribute. A 2 pF capacitor
+from pbias (and from pcas) to vin changed the figures by less than 2 dB, and 5 pF from ncas to
+vss lowered them by 1 to 11 dB, so neither bias node alone is the path. The fix lies in those
+cells and is not made here.
