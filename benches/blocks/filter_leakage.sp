@@ -14,8 +14,8 @@ iload vout 0 dc {iload}
 save v(xdut.xcore.g) v(xdut.xcore.gf) v(xdut.xcore.z) v(xdut.xcore.f) v(pg)
 op
 * with no current in the 13 Mohm filter at dc, any offset is leakage into gf
-let gate = 1000 * (v(xdut.xcore.gf) - v(xdut.xcore.g))
-let coupling = 1000 * (v(xdut.xcore.f) - v(xdut.xcore.z))
+let gate = 1000 * abs(v(xdut.xcore.gf) - v(xdut.xcore.g))
+let coupling = 1000 * abs(v(xdut.xcore.f) - v(xdut.xcore.z))
 let good = v(pg)
 echo "gf_offset_mv = $&gate"
 echo "coupling_offset_mv = $&coupling"
