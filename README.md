@@ -27,10 +27,11 @@ target is 24 dB of rejection at 1 MHz at every corner after extraction, and wake
 |---|---|---|
 | bias | xschem | 10 uA reference diode, PMOS reference, cascode biases |
 | error_amp | xschem | folded cascode, nfet_01v8_lvt pair, Cc and Rz into the diode-side cascode source, boost while pg is low |
-| gate_driver | xschem | cascoded NMOS common-source stage into the diode PMOS of the pass mirror (N = 48) |
+| gate_driver | xschem, drawn | cascoded NMOS common-source stage into the diode PMOS of the pass mirror |
 | pass_slice | xschem | one sixteenth of the pass array, pfet_01v8 W/L 320 |
-| sense_slice | xschem, typed out by `xschem/ffrc_sheets.py` | sense PMOS beside one pass slice, drain cascode in its own well |
-| ffrc | xschem, typed out by `xschem/ffrc_sheets.py` | gate filter, filter bypass, sense-drain servo, AC coupling, injector |
+| sense_slice | xschem, drawn | sense PMOS interdigitated with one pass slice, drain cascode in its own well |
+| ffrc | xschem | gate filter, filter bypass, tracking windows, sense-drain servo, AC coupling |
+| injector | xschem, drawn | Md, 16 Mi and 32 dc sink units in a common-centroid row, their cascodes, the follower and its lead network |
 | pg_comparator | xschem | comparator with one-sided hysteresis, two instances |
 | enable | xschem | en buffer on vin, off-state pull-ups and pull-downs, pg gate, tracking signal |
 | divider | xschem | res_high_po string, 300 kohm, taps at 0.525, 0.5 and 0.475 of Vout |
@@ -119,10 +120,12 @@ The tests, as CI runs them (it installs what it uses, then runs `make test`, whi
 
 | folder | contents |
 |---|---|
-| xschem | leaf cells, one a file, hand-written except the two that `ffrc_sheets.py` types out; the Makefile netlists them into build/netlist |
+| xschem | leaf cells, one a file, hand-written; the Makefile netlists them into build/netlist |
+| layout | one Magic Tcl script for each drawn cell; `make layout` writes build/layout, `make layout-plots` the pictures in doc/layout |
 | spice | the top cell |
 | rtl | the sequencer and its d_cosim wrapper |
 | benches | ngspice decks, one a bench; benches/blocks holds block benches |
 | measure | figures computed from bench waveforms, with tests in tests |
-| signoff | the configuration, the locked limits and the pending list |
+| signoff | the two configurations (the macro, and the drawn core alone), the locked limits and the pending list |
+| crossings | corners that the sign-off skips, and the script behind `make crossings` |
 | doc | design review table and design failure notes |
