@@ -106,36 +106,75 @@ C {devices/lab_pin.sym} 320 790 0 0 {name=l65 lab=vss}
 C {devices/lab_pin.sym} 280 760 0 0 {name=l66 lab=pg_b}
 C {devices/lab_pin.sym} 320 730 0 0 {name=l67 lab=pg}
 C {devices/lab_pin.sym} 320 760 0 0 {name=l68 lab=vss}
-T {trk = not (en and pg): filter bypass and amplifier boost} 0 960 0 0 0.3 0.3 {}
-T {the bypass also holds gf on g, and so on vin, while the macro is off} 0 930 0 0 0.2 0.2 {}
+T {wake state on trk: set while en is low, ended by the first pg that lasts about 0.3 us, held through later pg drops} 0 960 0 0 0.3 0.3 {}
+T {trk drives the filter bypass and the amplifier boost, and holds gf on g, and so on vin, while the macro is off} 0 930 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=M18 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1030 0 0 {name=l69 lab=trk}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l70 lab=en_v}
 C {devices/lab_pin.sym} 20 970 0 0 {name=l71 lab=vin}
 C {devices/lab_pin.sym} 20 1000 0 0 {name=l72 lab=vin}
+T {sets trk while en is low} 50 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 1000 0 0 {name=M19 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 1030 0 0 {name=l73 lab=trk}
-C {devices/lab_pin.sym} 280 1000 0 0 {name=l74 lab=pg}
+C {devices/lab_pin.sym} 320 1030 0 0 {name=l73 lab=n4}
+C {devices/lab_pin.sym} 280 1000 0 0 {name=l74 lab=trk_b}
 C {devices/lab_pin.sym} 320 970 0 0 {name=l75 lab=vin}
 C {devices/lab_pin.sym} 320 1000 0 0 {name=l76 lab=vin}
+T {holds trk high, and pulls it up first as vin ramps with en high} 350 1020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1000 0 0 {name=M24 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 1030 0 0 {name=l93 lab=trk}
+C {devices/lab_pin.sym} 580 1000 0 0 {name=l94 lab=done}
+C {devices/lab_pin.sym} 620 970 0 0 {name=l95 lab=n4}
+C {devices/lab_pin.sym} 620 1000 0 0 {name=l96 lab=vin}
+T {opens the hold once done is high, so the reset below wins} 650 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1120 0 0 {name=M20 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1150 0 0 {name=l77 lab=n3}
-C {devices/lab_pin.sym} -20 1120 0 0 {name=l78 lab=en_v}
+C {devices/lab_pin.sym} -20 1120 0 0 {name=l78 lab=done}
 C {devices/lab_pin.sym} 20 1090 0 0 {name=l79 lab=trk}
 C {devices/lab_pin.sym} 20 1120 0 0 {name=l80 lab=vss}
-T {two in series, double width} 50 1140 0 0 0.2 0.2 {}
+T {reset, done and en in series} 50 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1120 0 0 {name=M21 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 1150 0 0 {name=l81 lab=vss}
-C {devices/lab_pin.sym} 280 1120 0 0 {name=l82 lab=pg}
+C {devices/lab_pin.sym} 280 1120 0 0 {name=l82 lab=en_v}
 C {devices/lab_pin.sym} 320 1090 0 0 {name=l83 lab=n3}
 C {devices/lab_pin.sym} 320 1120 0 0 {name=l84 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1240 0 0 {name=M22 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1120 0 0 {name=M25 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 1150 0 0 {name=l97 lab=n5}
+C {devices/lab_pin.sym} 580 1120 0 0 {name=l98 lab=trk_b}
+C {devices/lab_pin.sym} 620 1090 0 0 {name=l99 lab=trk}
+C {devices/lab_pin.sym} 620 1120 0 0 {name=l100 lab=vss}
+T {holds trk low after the first pg} 650 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1120 0 0 {name=M26 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 1150 0 0 {name=l101 lab=vss}
+C {devices/lab_pin.sym} 880 1120 0 0 {name=l102 lab=en_v}
+C {devices/lab_pin.sym} 920 1090 0 0 {name=l103 lab=n5}
+C {devices/lab_pin.sym} 920 1120 0 0 {name=l104 lab=vss}
+T {opens the hold while en is low, so the set never fights it} 950 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1240 0 0 {name=M22 L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1270 0 0 {name=l85 lab=trk_b}
 C {devices/lab_pin.sym} -20 1240 0 0 {name=l86 lab=trk}
 C {devices/lab_pin.sym} 20 1210 0 0 {name=l87 lab=vin}
 C {devices/lab_pin.sym} 20 1240 0 0 {name=l88 lab=vin}
+T {long, so trk_b rises after trk as vin ramps} 50 1260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1240 0 0 {name=M23 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 1270 0 0 {name=l89 lab=vss}
 C {devices/lab_pin.sym} 280 1240 0 0 {name=l90 lab=trk}
 C {devices/lab_pin.sym} 320 1210 0 0 {name=l91 lab=trk_b}
 C {devices/lab_pin.sym} 320 1240 0 0 {name=l92 lab=vss}
+T {release delay} 0 1400 0 0 0.3 0.3 {}
+T {a wake overshoot can raise pg for a few hundred ns while the injector is still far from its operating point, and a release then leaves it sinking about 140 uA at no load, so the release waits for a settled pg} 0 1370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1440 0 0 {name=M27 L=4 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1470 0 0 {name=l105 lab=done}
+C {devices/lab_pin.sym} -20 1440 0 0 {name=l106 lab=pbias}
+C {devices/lab_pin.sym} 20 1410 0 0 {name=l107 lab=vin}
+C {devices/lab_pin.sym} 20 1440 0 0 {name=l108 lab=vin}
+T {about 0.3 uA, 1/32 of a unit copy} 50 1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1440 0 0 {name=M28 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 1470 0 0 {name=l109 lab=vss}
+C {devices/lab_pin.sym} 280 1440 0 0 {name=l110 lab=pg_b}
+C {devices/lab_pin.sym} 320 1410 0 0 {name=l111 lab=done}
+C {devices/lab_pin.sym} 320 1440 0 0 {name=l112 lab=vss}
+T {clears done whenever pg is low} 350 1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1440 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 1410 0 0 {name=l113 lab=done}
+C {devices/lab_pin.sym} 600 1470 0 0 {name=l114 lab=vss}
+T {about 0.2 pF, reaches the reset threshold 0.3 to 0.45 us into pg} 630 1440 0 0 0.2 0.2 {}

@@ -17,12 +17,12 @@ C {devices/ipin.sym} -400 -40 0 0 {name=p10 lab=pcas}
 C {devices/ipin.sym} -400 0 0 0 {name=p11 lab=boost}
 C {devices/ipin.sym} -400 40 0 0 {name=p12 lab=boost_b}
 T {tail} 0 560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M1 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M1 L=2 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l1 lab=vss}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l2 lab=nbias}
 C {devices/lab_pin.sym} 20 570 0 0 {name=l3 lab=tail}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l4 lab=vss}
-T {10 uA unit copy} 50 620 0 0 0.2 0.2 {}
+T {7.5 uA, 3/4 of a unit copy, keeps the crossover near 1.4 MHz at light load} 50 620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 700 0 0 {name=M2 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 730 0 0 {name=l5 lab=vss}
 C {devices/lab_pin.sym} 280 700 0 0 {name=l6 lab=nbias}
@@ -41,7 +41,7 @@ C {devices/lab_pin.sym} 20 430 0 0 {name=l13 lab=tail}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l14 lab=vref}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l15 lab=f1}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l16 lab=vss}
-T {lvt, weak inversion at 5 uA for gm and tail headroom} 50 420 0 0 0.2 0.2 {}
+T {lvt, weak inversion at 3.75 uA for gm and tail headroom} 50 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 400 0 0 {name=M5 L=1 W=20 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 430 0 0 {name=l17 lab=tail}
 C {devices/lab_pin.sym} 280 400 0 0 {name=l18 lab=fb}
@@ -137,4 +137,4 @@ T {2 kohm, the plateau gm1 Rz / 2 stays near -16 dB} 630 1000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 850 0 0 {name=C2 model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 820 0 0 {name=l74 lab=a}
 C {devices/lab_pin.sym} 900 880 0 0 {name=l75 lab=vss}
-T {1.5 pF, the least that keeps the loop through Cc from oscillating at ff, -40 C and 20 mA} 930 850 0 0 0.2 0.2 {}
+T {1.5 pF, more slows node a in the first 50 ns of a load step and deepens the undershoot} 930 850 0 0 0.2 0.2 {}
