@@ -1,4 +1,4 @@
-load step 0.1 to 20 mA and back with 1 us edges
+load step 0.1 to 20 mA and back with 1 us edges, pg probed on both edges
 .include $ROOT/benches/fixture.spice
 .include $ROOT/spice/moire_rail.spice
 
@@ -12,8 +12,8 @@ iload load_node 0 pwl(0 0.1m 4u 0.1m 5u 20m 14u 20m 15u 0.1m)
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vout) i(vload)
+save v(vout) v(pg) i(vload)
 tran 2n 24u
-wrdata load_step.dat v(vout) i(vload)
+wrdata load_step.dat v(vout) v(pg) i(vload)
 .endc
 .end

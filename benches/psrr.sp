@@ -1,19 +1,21 @@
-supply rejection at 10 mA
+supply rejection, iload param
 .include $ROOT/benches/fixture.spice
 .include $ROOT/spice/moire_rail.spice
+.param iload=10m
 
 vsupply vsrc 0 dc {vdd} ac 1
 xfixture vsrc vin vref ibias macro_fixture
 ven en 0 dc {vdig}
 xdut vin 0 vout vref ibias en pg moire_rail
-iload vout 0 10m
+iload vout 0 {iload}
 
 .control
 save v(vin) v(vout)
 op
-ac dec 20 1k 10meg
+ac dec 20 100 100meg
 let rejection = db(v(vin)) - db(v(vout))
 meas ac psrr_1mhz_db find rejection at=1meg
 meas ac psrr_10khz_db find rejection at=10k
+meas ac psrr_min_db min rejection from=100 to=100meg
 .endc
 .end

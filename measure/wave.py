@@ -109,18 +109,27 @@ def load_step(path):
     time = column(table, "time")
     load = column(table, "i(vload)")
     vout = column(table, "v(vout)")
+    power_good = column(table, "v(pg)")
     half = 0.5 * (np.min(load) + np.max(load))
     t_rise = crossing(time, load, half, rising=True)
     t_fall = crossing(time, load, half, rising=False, after=t_rise)
-    before_rise = np.mean(vout[(time > t_rise - 1.5e-6) & (time < t_rise - 0.5e-6)])
-    before_fall = np.mean(vout[(time > t_fall - 1.5e-6) & (time < t_fall - 0.5e-6)])
+    settled_rise = (time > t_rise - 1.5e-6) & (time < t_rise - 0.5e-6)
+    settled_fall = (time > t_fall - 1.5e-6) & (time < t_fall - 0.5e-6)
     during_rise = (time > t_rise - 0.5e-6) & (time < t_fall - 0.5e-6)
     during_fall = time > t_fall - 0.5e-6
-    if not during_rise.any() or not during_fall.any():
+    if not during_rise.any() or not during_fall.any() or not settled_rise.any():
         raise MeasureError("steps leave no time to settle")
+
+    # pg is judged against its own level before the first edge, which must be high
+    pg_high = np.mean(power_good[settled_rise])
+    if pg_high < 0.5 * np.max(vout) or np.min(power_good[settled_rise]) < 0.5 * pg_high:
+        raise MeasureError("pg is not high before the load step")
+    pg_falls = sum(bool(np.any(power_good[edge] < 0.5 * pg_high)) for edge in (during_rise, during_fall))
+
     return {
-        "undershoot_mv": (before_rise - np.min(vout[during_rise])) * 1e3,
-        "overshoot_mv": (np.max(vout[during_fall]) - before_fall) * 1e3,
+        "undershoot_mv": (np.mean(vout[settled_rise]) - np.min(vout[during_rise])) * 1e3,
+        "overshoot_mv": (np.max(vout[during_fall]) - np.mean(vout[settled_fall])) * 1e3,
+        "pg_low_edges": pg_falls,
     }
 
 

@@ -51,12 +51,14 @@ def test_burst_rejection_of_a_known_ratio(tmp_path):
     assert wave.burst(path)["burst_psrr_db"] == pytest.approx(20.0, abs=0.05)
 
 
-def load_step_table(tmp_path, dip, rise):
+def load_step_table(tmp_path, dip, rise, power_good=None):
     load = np.interp(TIME, [0, 2e-6, 3e-6, 6e-6, 7e-6, 10e-6], [1e-4, 1e-4, 2e-2, 2e-2, 1e-4, 1e-4])
     vout = np.full_like(TIME, 1.5)
     vout -= dip * np.exp(-((TIME - 3e-6) / 0.2e-6) ** 2)
     vout += rise * np.exp(-((TIME - 7e-6) / 0.2e-6) ** 2)
-    return write_table(tmp_path / "step.dat", {"time": TIME, "v(vout)": vout, "i(vload)": load})
+    if power_good is None:
+        power_good = np.full_like(TIME, 1.85)
+    return write_table(tmp_path / "step.dat", {"time": TIME, "v(vout)": vout, "i(vload)": load, "v(pg)": power_good})
 
 
 @pytest.mark.parametrize("dip, rise", [(0.080, 0.030), (0.030, 0.080)])
@@ -64,6 +66,35 @@ def test_load_step_keeps_each_edge_apart(tmp_path, dip, rise):
     figures = wave.load_step(load_step_table(tmp_path, dip, rise))
     assert figures["undershoot_mv"] == pytest.approx(dip * 1e3, rel=0.01)
     assert figures["overshoot_mv"] == pytest.approx(rise * 1e3, rel=0.01)
+    assert figures["pg_low_edges"] == 0
+
+
+def pg_low_between(start, stop):
+    return np.where((TIME > start) & (TIME < stop), 0.0, 1.85)
+
+
+@pytest.mark.parametrize("start, stop, edges", [
+    (3.0e-6, 3.2e-6, 1),
+    (7.0e-6, 7.1e-6, 1),
+    (0.2e-6, 0.4e-6, 0),
+])
+def test_load_step_counts_pg_falling_on_an_edge(tmp_path, start, stop, edges):
+    path = load_step_table(tmp_path, 0.05, 0.05, pg_low_between(start, stop))
+    assert wave.load_step(path)["pg_low_edges"] == edges
+
+
+def test_load_step_counts_both_edges(tmp_path):
+    power_good = np.minimum(pg_low_between(3.0e-6, 3.2e-6), pg_low_between(7.0e-6, 7.1e-6))
+    assert wave.load_step(load_step_table(tmp_path, 0.05, 0.05, power_good))["pg_low_edges"] == 2
+
+
+def test_load_step_fails_without_pg_high_before_the_step(tmp_path):
+    with pytest.raises(MeasureError):
+        wave.load_step(load_step_table(tmp_path, 0.05, 0.05, np.zeros_like(TIME)))
+    table = wave.read_table(load_step_table(tmp_path, 0.05, 0.05))
+    del table["v(pg)"]
+    with pytest.raises(MeasureError):
+        wave.load_step(write_table(tmp_path / "no_pg.dat", table))
 
 
 def test_missing_column_and_garbled_file_fail(tmp_path):
