@@ -12,8 +12,8 @@ iload load_node 0 pwl(0 0.1m 4u 0.1m 5u 20m 14u 20m 15u 0.1m)
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(pg) i(vload)
+save v(vout) v(vin) v(pg) i(vload)
 tran 2n 24u
-wrdata load_step.dat v(vout) v(pg) i(vload)
+wrdata load_step.dat v(vout) v(vin) v(pg) i(vload)
 .endc
 .end

@@ -110,6 +110,7 @@ def load_step(path):
     load = column(table, "i(vload)")
     vout = column(table, "v(vout)")
     power_good = column(table, "v(pg)")
+    supply = column(table, "v(vin)")
     half = 0.5 * (np.min(load) + np.max(load))
     t_rise = crossing(time, load, half, rising=True)
     t_fall = crossing(time, load, half, rising=False, after=t_rise)
@@ -120,11 +121,10 @@ def load_step(path):
     if not during_rise.any() or not during_fall.any() or not settled_rise.any():
         raise MeasureError("steps leave no time to settle")
 
-    # pg is judged against its own level before the first edge, which must be high
-    pg_high = np.mean(power_good[settled_rise])
-    if pg_high < 0.5 * np.max(vout) or np.min(power_good[settled_rise]) < 0.5 * pg_high:
-        raise MeasureError("pg is not high before the load step")
-    pg_falls = sum(bool(np.any(power_good[edge] < 0.5 * pg_high)) for edge in (during_rise, during_fall))
+    # pg is driven on vin; an edge counts if pg is below half of vin at any time during it,
+    # so a pg that never rose counts both edges
+    pg_low = power_good < 0.5 * supply
+    pg_falls = sum(bool(np.any(pg_low[edge])) for edge in (during_rise, during_fall))
 
     return {
         "undershoot_mv": (np.mean(vout[settled_rise]) - np.min(vout[during_rise])) * 1e3,

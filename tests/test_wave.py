@@ -58,7 +58,8 @@ def load_step_table(tmp_path, dip, rise, power_good=None):
     vout += rise * np.exp(-((TIME - 7e-6) / 0.2e-6) ** 2)
     if power_good is None:
         power_good = np.full_like(TIME, 1.85)
-    return write_table(tmp_path / "step.dat", {"time": TIME, "v(vout)": vout, "i(vload)": load, "v(pg)": power_good})
+    columns = {"time": TIME, "v(vout)": vout, "i(vload)": load, "v(vin)": np.full_like(TIME, 1.85), "v(pg)": power_good}
+    return write_table(tmp_path / "step.dat", columns)
 
 
 @pytest.mark.parametrize("dip, rise", [(0.080, 0.030), (0.030, 0.080)])
@@ -88,13 +89,22 @@ def test_load_step_counts_both_edges(tmp_path):
     assert wave.load_step(load_step_table(tmp_path, 0.05, 0.05, power_good))["pg_low_edges"] == 2
 
 
-def test_load_step_fails_without_pg_high_before_the_step(tmp_path):
-    with pytest.raises(MeasureError):
-        wave.load_step(load_step_table(tmp_path, 0.05, 0.05, np.zeros_like(TIME)))
+@pytest.mark.parametrize("level, edges", [(1.2, 0), (0.7, 1)])
+def test_load_step_pg_threshold_is_half_of_vin(tmp_path, level, edges):
+    power_good = np.where((TIME > 7.0e-6) & (TIME < 7.1e-6), level, 1.85)
+    assert wave.load_step(load_step_table(tmp_path, 0.05, 0.05, power_good))["pg_low_edges"] == edges
+
+
+def test_load_step_counts_a_pg_that_never_rose(tmp_path):
+    assert wave.load_step(load_step_table(tmp_path, 0.05, 0.05, np.zeros_like(TIME)))["pg_low_edges"] == 2
+
+
+@pytest.mark.parametrize("name", ["v(pg)", "v(vin)"])
+def test_load_step_without_pg_or_vin_fails(tmp_path, name):
     table = wave.read_table(load_step_table(tmp_path, 0.05, 0.05))
-    del table["v(pg)"]
+    del table[name]
     with pytest.raises(MeasureError):
-        wave.load_step(write_table(tmp_path / "no_pg.dat", table))
+        wave.load_step(write_table(tmp_path / "short.dat", table))
 
 
 def test_missing_column_and_garbled_file_fail(tmp_path):
