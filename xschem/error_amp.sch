@@ -112,13 +112,13 @@ C {devices/lab_pin.sym} 320 770 0 0 {name=l59 lab=a}
 C {devices/lab_pin.sym} 320 800 0 0 {name=l60 lab=vss}
 T {twin of M14} 350 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=M16 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1030 0 0 {name=l61 lab=vss}
+C {devices/lab_pin.sym} 20 1030 0 0 {name=l61 lab=s16}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l62 lab=y}
 C {devices/lab_pin.sym} 20 970 0 0 {name=l63 lab=x}
 C {devices/lab_pin.sym} 20 1000 0 0 {name=l64 lab=vss}
 T {short L, its pole sits inside the loop through Cc} 50 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1000 0 0 {name=M17 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 1030 0 0 {name=l65 lab=vss}
+C {devices/lab_pin.sym} 320 1030 0 0 {name=l65 lab=s17}
 C {devices/lab_pin.sym} 280 1000 0 0 {name=l66 lab=y}
 C {devices/lab_pin.sym} 320 970 0 0 {name=l67 lab=z}
 C {devices/lab_pin.sym} 320 1000 0 0 {name=l68 lab=vss}
@@ -138,3 +138,23 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 900 850 0 0 {name=C2 model=cap_mim_m3_1 W=27 L
 C {devices/lab_pin.sym} 900 820 0 0 {name=l74 lab=a}
 C {devices/lab_pin.sym} 900 880 0 0 {name=l75 lab=vss}
 T {1.5 pF, more slows node a in the first 50 ns of a load step and deepens the undershoot} 930 850 0 0 0.2 0.2 {}
+T {mirror degeneration} 0 1160 0 0 0.3 0.3 {}
+T {the mirror's flicker noise dominated the output noise, so its sources are degenerated below 1 MHz and left plain above, where the loop through Cc needs the mirror fast} 0 1130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 1200 0 0 {name=R2 L=22 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 1170 0 0 {name=l76 lab=s16}
+C {devices/lab_pin.sym} 0 1230 0 0 {name=l77 lab=vss}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l78 lab=vss}
+T {about 20 kohm, gm Rs near 1.4 cuts the flicker current by 2.4, 0.17 V drop} 30 1200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 300 1200 0 0 {name=R3 L=22 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 1170 0 0 {name=l79 lab=s17}
+C {devices/lab_pin.sym} 300 1230 0 0 {name=l80 lab=vss}
+C {devices/lab_pin.sym} 280 1200 0 0 {name=l81 lab=vss}
+T {twin of R2} 330 1200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1200 0 0 {name=C3 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 1170 0 0 {name=l82 lab=s16}
+C {devices/lab_pin.sym} 600 1230 0 0 {name=l83 lab=vss}
+T {2 pF, shorts R2 from about 4 MHz up} 630 1200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1200 0 0 {name=C4 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 1170 0 0 {name=l84 lab=s17}
+C {devices/lab_pin.sym} 900 1230 0 0 {name=l85 lab=vss}
+T {twin of C3} 930 1200 0 0 0.2 0.2 {}
