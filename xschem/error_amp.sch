@@ -158,3 +158,15 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1200 0 0 {name=C4 model=cap_mim_m3_1 W=32 
 C {devices/lab_pin.sym} 900 1170 0 0 {name=l84 lab=s17}
 C {devices/lab_pin.sym} 900 1230 0 0 {name=l85 lab=vss}
 T {twin of C3} 930 1200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1320 0 0 {name=M18 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1350 0 0 {name=l86 lab=vss}
+C {devices/lab_pin.sym} -20 1320 0 0 {name=l87 lab=boost}
+C {devices/lab_pin.sym} 20 1290 0 0 {name=l88 lab=s16}
+C {devices/lab_pin.sym} 20 1320 0 0 {name=l89 lab=vss}
+T {shorts R2 while boosted, since 20 kohm would cap the mirror below the boosted folding current and hold vout high} 50 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1320 0 0 {name=M19 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 1350 0 0 {name=l90 lab=vss}
+C {devices/lab_pin.sym} 280 1320 0 0 {name=l91 lab=boost}
+C {devices/lab_pin.sym} 320 1290 0 0 {name=l92 lab=s17}
+C {devices/lab_pin.sym} 320 1320 0 0 {name=l93 lab=vss}
+T {twin of M18} 350 1340 0 0 0.2 0.2 {}
