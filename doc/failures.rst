@@ -102,4 +102,142 @@ C at a    worst margin at the    worst margin, feedback loop  worst undershoot
 
 Ringing was read on the 20 mA and 0.1 mA plateaus of the load-step bench at all five corners for
 1.5 pF, and at every corner but ss_hot for 2 pF. 1.5 pF was kept, since a circuit that oscillates at a corner of its range is worse than two rows
-missed by up to 8 %. The undershoot and phase-margin rows stay open with the driver-input row.
+missed by up to 8 %. The undershoot and phase-margin rows stayed open with the driver-input row
+until the driver change described under the inner loop note below.
+
+Inner loop across the load range
+--------------------------------
+The loop through Cc (node a, driver, pass array, Cc into x, mirror, back to a) crosses unity at
+a frequency that scales with the driver's transconductance, and that changes by 40 to 1 at
+typical and by 100 to 1 at ff and 125 C between 0.1 and 20 mA. At light load the crossing must sit
+well above the feedback loop's crossover, and at 20 mA it must sit below the output pole of the
+pass array in triode (near 60 MHz). With 1/gm of the diode-side cascode (about 9 kohm) in series
+with Rz, the path through Cc turns resistive near 5 MHz, so at 1 mA the inner loop crosses near
+25 MHz with two integrators and little phase left. No fixed set of Ca, Cc and Rz meets all three
+loads. Every figure in this note is from the schematic.
+
+The fast-edge case (0.5 mA step with a 0.1 ns edge on 20 mA, 0.02 ns maximum step, ff_cold, scratch
+deck) was run before and after the change below:
+
+=======  ===========  =====================  ========  ==================
+design   ring on a,   decay time constant    damping   vout peak to peak
+         g and vout   (a, g)                           in 70 ns
+=======  ===========  =====================  ========  ==================
+before   107 MHz      32 ns, 25 ns           0.05      10.5 mV
+after    107 MHz      11 ns, 8.5 ns          0.13      5.4 mV, no ring
+=======  ===========  =====================  ========  ==================
+
+Three routes were tried before the one kept:
+
+1. 3.2 pF at node a in place of 1.5 pF raised the driver-input margin at ff_cold and 20 mA from
+   7.5 to 32 degrees, but the feedback loop's margin at ff_hot and 0.1 mA fell to 31.8 degrees and
+   the undershoot at ff_hot rose from 160 mV to 340 mV. The undershoot peaks 50 ns into the ramp,
+   at about 1 mA, before the pass gate has moved, so it is set by how fast node a moves at light
+   load.
+2. A bleeder of 80 uA in place of 20 uA raised the feedback loop's margin at 0.1 mA by 5 to 8
+   degrees, but the iq bench read 325 uA at tt. With more pass current the injector of the ripple cancellation
+   settles into a state that sinks about 140 uA from vout for hundreds of microseconds after
+   wake-up, so the quiescent row was lost.
+3. Static stand-ins for a load-tracking tail current and a load-tracking Ca (set per load in
+   scratch decks) gave 47 to 72 degrees at the driver input and 53 to 61 degrees on the
+   feedback loop at seven corner and load points, but needed 3.2 pF at 1 and 20 mA, which brings
+   back the undershoot of the first route. No circuit that switches Ca with load was built.
+
+The design kept halves the mirror ratio of the driver (N = 24, diode W 32 um), doubles the driver
+and its cascode (W 80 um) so that dropout holds, and cuts the amplifier tail from 10 to 7.5 uA.
+The gate pole at light load moves out by two, and the feedback loop's crossover falls to about
+1.4 MHz. Results (stability and load_step benches, every corner, loads 0.1, 1 and 20 mA):
+
+=======================================  =================  ==================
+figure                                   before             after
+=======================================  =================  ==================
+phase margin, worst                      45.9 deg (ff_hot,  50.4 deg (ff_cold,
+                                         0.1 mA)            0.1 mA)
+margin at the driver input, worst        7.5 deg (ff_cold,  22.6 deg (ff_cold,
+                                         20 mA)             20 mA)
+driver-input points under 50 degrees     12 of 15           9 of 15
+undershoot, worst                        160 mV (ff_hot)    134 mV (ff_hot)
+overshoot, worst                         87 mV (ss_hot)     108 mV (ss_hot)
+dropout, ss_hot                          175 mV             175 mV
+=======================================  =================  ==================
+
+The driver-input row stays open, with 22.6 degrees at ff_cold and 20 mA, 29.6 at ff_hot and
+20 mA, 39.9 at tt and 20 mA, 34.4 to 44.0 at 1 mA and 46.8 at ff_hot and 0.1 mA. The lowest supply rejection from 100 Hz to 100 MHz (psrr bench)
+is 11.0 to 18.8 dB at 0.1 mA and -0.5 to -4.0 dB at 10 and 20 mA, worst at ff_cold and 20 mA. At
+tt and 20 mA it was -5.4 dB before and is -2.3 dB now, reached between 70 and 85 MHz. Above
+50 MHz the 100 pF output capacitor no longer dominates the triode conductance of the pass array
+(about 28 mS at 20 mA), so the loop's resonance only needs a few dB to take the rejection under
+0 dB. That row stays open too.
+
+Wake state for the filter bypass
+--------------------------------
+The filter bypass and the amplifier boost were driven by trk = not (en and pg), so a pg drop in a
+load step would have joined the 10 pF filter node to the pass gate. trk is now a latch in the
+enable cell. It is set while en is low and ended by the first pg that lasts 0.3 to 0.45 us, and a
+later pg drop leaves it clear. A scratch deck that forces 0.5 mA into vout at tt drove vout to
+2.14 V and pulled pg low, and trk stayed low. en low set trk again, and the next en woke the
+macro as before.
+
+A latch that ends at the first pg edge was tried first. The iq bench then read 272 uA at tt. The
+wake overshoot (to 1.63 V at tt) raises pg for about 0.2 us near the peak, while the coupling
+filter node of the injector is at 0.2 V against 0.4 V once settled, and a release at that moment
+leaves the injector sinking about 140 uA. Waiting for a pg that stays high for a few hundred
+nanoseconds brings iq back to 102.4 uA at tt. At ss_cold the same bench reads 160.8 uA, from the
+same cause. Wake-up is 0.77 to 1.29 us at the five corners (wake bench, 10 mA).
+
+The mirror degeneration of the noise note below limits the mirror to about 15 uA, under the
+boosted folding current, and held vout at 1.556 V, above the hysteresis of the upper comparator,
+for 5 us at ss_hot (wake 6.28 us). The degeneration is shorted while trk is high.
+
+Load steps and pg
+-----------------
+The load_step bench now probes pg. pg did not fall during either edge at any corner (schematic).
+The overshoot on the 20 to 0.1 mA edge still passes the upper threshold at the hot corners, by
+33 mV at ss_hot and 24 mV at ff_hot, for about 60 ns, which the comparator does not follow. The
+overshoot is set at the end of the ramp, where the pass gate has to return towards vin with the
+small light-load driver current. Lower tail current and the mirror degeneration each add about
+10 mV to it.
+
+Output noise
+------------
+An earlier estimate blamed the ripple cancellation block for the rise in output noise. The noise
+bench with per-device output (.noise, 10 Hz to 100 kHz, 10 mA, tt) puts the ripple cancellation
+block and the sense slice together at 0.06 uV. The five largest contributors were:
+
+==========================================  ==========  ==========
+device                                      before      after
+==========================================  ==========  ==========
+error amplifier mirror M17, flicker         175.9 uV    70.9 uV
+error amplifier mirror M16, flicker         175.6 uV    71.3 uV
+error amplifier folding source M7           17.7 uV     23.4 uV
+error amplifier folding source M6           17.7 uV     22.8 uV
+divider resistors R1 and R4, each           16.1 uV     16.1 uV
+total                                       251.7 uV    111.1 uV
+==========================================  ==========  ==========
+
+The mirror (W 1 um, L 0.5 um) now has 20 kohm of source degeneration, bypassed by 2 pF above about
+4 MHz, so the loop through Cc still sees the plain mirror. A mirror of four times the area
+(W 2 um, L 1 um) with the same degeneration gave 73 uV, but its capacitance cut the driver-input
+margin at ff_cold and 20 mA to 1.6 degrees. The total is 83 to 141 uV over corners, against the
+80 uV stretch row.
+
+Ripple at the compensation node
+-------------------------------
+The ripple at x (1 MHz, 10 mA) is 1.7 % of vin at ff_cold to 3.7 % at ss_hot (cc_node bench). It
+comes from the cascode bias ncas. pbias lags vin by about 1 % at 1 MHz through its capacitance to
+ground, the PMOS copy that feeds the ncas diode turns that into a ripple current, and the weak
+ncas diode turns it into 3.1 % of vin at tt, which x follows through the cascode. Three changes
+took x under 1 % and each cost supply rejection:
+
+==================================================  ========  ===============  ==============
+change (tt, schematic)                              x         PSRR at 1 MHz    wake-up
+==================================================  ========  ===============  ==============
+none                                                2.26 %    39.3 dB          1.0 us
+100 pF from ncas to ground                          0.30 %    32.7 dB          not run
+ncas to the mirror cascodes through 250 kohm, 2 pF  0.70 %    33.6 dB          6.2 us ss_cold
+ncas to the mirror cascodes through 500 kohm, 2 pF  0.47 %    33.1 dB          4.3 us
+==================================================  ========  ===============  ==============
+
+Removing the ripple at x lowered the rejection at 1 MHz by about 6 dB, so at this corner it
+partly cancels the ripple that reaches vout by other paths. None of the changes was kept, and the
+row stays open.
