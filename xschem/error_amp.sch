@@ -17,12 +17,12 @@ C {devices/ipin.sym} -400 -40 0 0 {name=p10 lab=pcas}
 C {devices/ipin.sym} -400 0 0 0 {name=p11 lab=boost}
 C {devices/ipin.sym} -400 40 0 0 {name=p12 lab=boost_b}
 T {tail} 0 560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M1 L=2 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M1 L=2 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l1 lab=vss}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l2 lab=nbias}
 C {devices/lab_pin.sym} 20 570 0 0 {name=l3 lab=tail}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l4 lab=vss}
-T {7.5 uA, 3/4 of a unit copy, keeps the crossover near 1.4 MHz at light load} 50 620 0 0 0.2 0.2 {}
+T {about 4 uA, the fixed part of the tail; at W=1 the narrow-width shift gives less than half a unit} 50 620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 700 0 0 {name=M2 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 730 0 0 {name=l5 lab=vss}
 C {devices/lab_pin.sym} 280 700 0 0 {name=l6 lab=nbias}
@@ -41,7 +41,7 @@ C {devices/lab_pin.sym} 20 430 0 0 {name=l13 lab=tail}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l14 lab=vref}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l15 lab=f1}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l16 lab=vss}
-T {lvt, weak inversion at 3.75 uA for gm and tail headroom} 50 420 0 0 0.2 0.2 {}
+T {lvt, weak inversion at 2.4 to 3.9 uA for gm and tail headroom} 50 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 400 0 0 {name=M5 L=1 W=20 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 430 0 0 {name=l17 lab=tail}
 C {devices/lab_pin.sym} 280 400 0 0 {name=l18 lab=fb}
@@ -170,3 +170,17 @@ C {devices/lab_pin.sym} 280 1320 0 0 {name=l91 lab=boost}
 C {devices/lab_pin.sym} 320 1290 0 0 {name=l92 lab=s17}
 C {devices/lab_pin.sym} 320 1320 0 0 {name=l93 lab=vss}
 T {twin of M18} 350 1340 0 0 0.2 0.2 {}
+T {load-tracking tail} 1200 560 0 0 0.3 0.3 {}
+T {the loop's crossover follows gm1, so the tail is cut to 4.8 uA at light load, where the loop through Cc is slow, and rises to about 7 uA from 1 mA on} 1200 530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 700 0 0 {name=M20 L=0.5 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 730 0 0 {name=l94 lab=vss}
+C {devices/lab_pin.sym} 1180 700 0 0 {name=l95 lab=a}
+C {devices/lab_pin.sym} 1220 670 0 0 {name=l96 lab=rep}
+C {devices/lab_pin.sym} 1220 700 0 0 {name=l97 lab=vss}
+T {replica of the driver at 1/10, about 0.8 uA at 0.1 mA and 3 uA at 1 mA} 1250 720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=M21 L=2 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 630 0 0 {name=l98 lab=rep}
+C {devices/lab_pin.sym} 1180 600 0 0 {name=l99 lab=nbias}
+C {devices/lab_pin.sym} 1220 570 0 0 {name=l100 lab=tail}
+C {devices/lab_pin.sym} 1220 600 0 0 {name=l101 lab=vss}
+T {caps the tracking part near 3.9 uA, so the folding branches never starve} 1250 620 0 0 0.2 0.2 {}
