@@ -124,7 +124,7 @@ design   ring on a,   decay time constant    damping   vout peak to peak
          g and vout   (a, g)                           in 70 ns
 =======  ===========  =====================  ========  ==================
 before   107 MHz      32 ns, 25 ns           0.05      10.5 mV
-after    107 MHz      11 ns, 8.5 ns          0.13      5.4 mV, no ring
+after    106 MHz      12 ns, 9.1 ns          0.13      5.7 mV, no ring
 =======  ===========  =====================  ========  ==================
 
 Three routes were tried before the one kept:
@@ -135,39 +135,48 @@ Three routes were tried before the one kept:
    at about 1 mA, before the pass gate has moved, so it is set by how fast node a moves at light
    load.
 2. A bleeder of 80 uA in place of 20 uA raised the feedback loop's margin at 0.1 mA by 5 to 8
-   degrees, but the iq bench read 325 uA at tt. With more pass current the injector of the ripple cancellation
-   settles into a state that sinks about 140 uA from vout for hundreds of microseconds after
-   wake-up, so the quiescent row was lost.
+   degrees, but the iq bench read 325 uA at tt. With more pass current the injector of the ripple
+   cancellation settles into a state that sinks about 140 uA from vout for hundreds of
+   microseconds after wake-up, so the quiescent row was lost.
 3. Static stand-ins for a load-tracking tail current and a load-tracking Ca (set per load in
    scratch decks) gave 47 to 72 degrees at the driver input and 53 to 61 degrees on the
    feedback loop at seven corner and load points, but needed 3.2 pF at 1 and 20 mA, which brings
    back the undershoot of the first route. No circuit that switches Ca with load was built.
 
-The design kept halves the mirror ratio of the driver (N = 24, diode W 32 um), doubles the driver
-and its cascode (W 80 um) so that dropout holds, and cuts the amplifier tail from 10 to 7.5 uA.
-The gate pole at light load moves out by two, and the feedback loop's crossover falls to about
-1.4 MHz. Results (stability and load_step benches, every corner, loads 0.1, 1 and 20 mA):
+The design kept halves the mirror ratio of the driver (N = 24, diode W 32 um) and doubles the
+driver and its cascode (W 80 um), so that dropout holds. The gate pole at light load moves out by
+two. The amplifier tail is about 4 uA fixed plus a replica of the driver current at 1/10, capped
+near 3.9 uA, so it is 4.8 uA at 0.1 mA and about 7 uA from 1 mA on (tt). The feedback loop's
+crossover then falls to 0.9 to 1.6 MHz at 0.1 mA, where the loop through Cc is slowest. A fixed
+7.5 uA tail gave 50.4 degrees at ff_cold and 0.1 mA and cost 3 dB of burst rejection at ss_cold.
+Results (stability and load_step benches, every corner, loads 0.1, 1 and 20 mA):
 
 =======================================  =================  ==================
 figure                                   before             after
 =======================================  =================  ==================
-phase margin, worst                      45.9 deg (ff_hot,  50.4 deg (ff_cold,
+phase margin, worst                      45.9 deg (ff_hot,  54.4 deg (ff_cold,
                                          0.1 mA)            0.1 mA)
-margin at the driver input, worst        7.5 deg (ff_cold,  22.6 deg (ff_cold,
+margin at the driver input, worst        7.5 deg (ff_cold,  21.5 deg (ff_cold,
                                          20 mA)             20 mA)
-driver-input points under 50 degrees     12 of 15           9 of 15
-undershoot, worst                        160 mV (ff_hot)    134 mV (ff_hot)
-overshoot, worst                         87 mV (ss_hot)     108 mV (ss_hot)
+driver-input points under 50 degrees     12 of 15           8 of 15
+undershoot, worst                        160 mV (ff_hot)    135 mV (ss_hot)
+overshoot, worst                         87 mV (ss_hot)     101 mV (ss_hot)
 dropout, ss_hot                          175 mV             175 mV
 =======================================  =================  ==================
 
-The driver-input row stays open, with 22.6 degrees at ff_cold and 20 mA, 29.6 at ff_hot and
-20 mA, 39.9 at tt and 20 mA, 34.4 to 44.0 at 1 mA and 46.8 at ff_hot and 0.1 mA. The lowest supply rejection from 100 Hz to 100 MHz (psrr bench)
-is 11.0 to 18.8 dB at 0.1 mA and -0.5 to -4.0 dB at 10 and 20 mA, worst at ff_cold and 20 mA. At
-tt and 20 mA it was -5.4 dB before and is -2.3 dB now, reached between 70 and 85 MHz. Above
-50 MHz the 100 pF output capacitor no longer dominates the triode conductance of the pass array
-(about 28 mS at 20 mA), so the loop's resonance only needs a few dB to take the rejection under
-0 dB. That row stays open too.
+The driver-input row stays open, with 21.5 degrees at ff_cold and 20 mA, 28.6 at ff_hot and
+20 mA, 39.2 at tt and 20 mA and 33.2 to 42.2 at 1 mA. At 0.1 mA it reads 57.1 to 65.0. The lowest
+supply rejection from 100 Hz to 100 MHz (psrr bench) is 12.0 to 18.7 dB at 0.1 mA and -0.6 to
+-4.7 dB at 10 and 20 mA, worst at ff_cold and 20 mA. At tt and 20 mA it was -5.4 dB before and is
+-2.6 dB now, reached between 70 and 85 MHz. Above 50 MHz the 100 pF output capacitor no longer
+dominates the triode conductance of the pass array (about 28 mS at 20 mA), so the loop's
+resonance only needs a few dB to take the rejection under 0 dB. That row stays open too.
+
+The change also moves rows of the ripple cancellation. Burst rejection (burst bench, 10 mA) fell
+from 25.7 to 23.0 dB at ss_cold, from 17.7 to 16.1 dB at ss_hot and from 33.5 to 30.5 dB at tt,
+and is 35.6 dB at ff_cold and 30.4 dB at ff_hot. Rejection after a 0.1 to 10 mA step (step_burst bench) is 18.7 dB at
+ss_hot, from 20.3 dB, and 29.6 to 37.9 dB elsewhere. The iq bench reads 102.4 uA at tt and
+160.9 uA at ss_cold (see the wake state note).
 
 Wake state for the filter bypass
 --------------------------------
@@ -195,31 +204,33 @@ The load_step bench now probes pg. pg did not fall during either edge at any cor
 The overshoot on the 20 to 0.1 mA edge still passes the upper threshold at the hot corners, by
 33 mV at ss_hot and 24 mV at ff_hot, for about 60 ns, which the comparator does not follow. The
 overshoot is set at the end of the ramp, where the pass gate has to return towards vin with the
-small light-load driver current. Lower tail current and the mirror degeneration each add about
-10 mV to it.
+small light-load driver current. The mirror degeneration of the next note adds about 10 mV to
+it, since it limits how fast the mirror pulls node a down.
 
 Output noise
 ------------
 An earlier estimate blamed the ripple cancellation block for the rise in output noise. The noise
 bench with per-device output (.noise, 10 Hz to 100 kHz, 10 mA, tt) puts the ripple cancellation
-block and the sense slice together at 0.06 uV. The five largest contributors were:
+block and the sense slice together at 0.06 uV before and 0.08 uV after the changes here. The five
+largest contributors were:
 
 ==========================================  ==========  ==========
 device                                      before      after
 ==========================================  ==========  ==========
-error amplifier mirror M17, flicker         175.9 uV    70.9 uV
-error amplifier mirror M16, flicker         175.6 uV    71.3 uV
-error amplifier folding source M7           17.7 uV     23.4 uV
-error amplifier folding source M6           17.7 uV     22.8 uV
+error amplifier mirror M17, flicker         175.9 uV    61.4 uV
+error amplifier mirror M16, flicker         175.6 uV    61.7 uV
+error amplifier folding source M7           17.7 uV     19.5 uV
+error amplifier folding source M6           17.7 uV     19.3 uV
 divider resistors R1 and R4, each           16.1 uV     16.1 uV
-total                                       251.7 uV    111.1 uV
+total                                       251.7 uV    96.7 uV
 ==========================================  ==========  ==========
 
 The mirror (W 1 um, L 0.5 um) now has 20 kohm of source degeneration, bypassed by 2 pF above about
 4 MHz, so the loop through Cc still sees the plain mirror. A mirror of four times the area
-(W 2 um, L 1 um) with the same degeneration gave 73 uV, but its capacitance cut the driver-input
-margin at ff_cold and 20 mA to 1.6 degrees. The total is 83 to 141 uV over corners, against the
-80 uV stretch row.
+(W 2 um, L 1 um) with the same degeneration gave 73 uV with the fixed 7.5 uA tail then in use,
+but its capacitance cut the driver-input margin at ff_cold and 20 mA to 1.6 degrees. The total is
+76.6 uV at ss_cold to 113.5 uV at ff_hot, against the 80 uV stretch row. The degeneration is
+shorted while the amplifier is boosted (see the wake state note).
 
 Ripple at the compensation node
 -------------------------------
