@@ -28,7 +28,7 @@ C {devices/lab_pin.sym} 320 730 0 0 {name=l5 lab=vss}
 C {devices/lab_pin.sym} 280 700 0 0 {name=l6 lab=nbias}
 C {devices/lab_pin.sym} 320 670 0 0 {name=l7 lab=tail_boost}
 C {devices/lab_pin.sym} 320 700 0 0 {name=l8 lab=vss}
-T {20 uA more while pg is low, triples the slew of vout} 350 720 0 0 0.2 0.2 {}
+T {20 uA more during wake-up, triples the slew of vout} 350 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 560 0 0 {name=M3 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 590 0 0 {name=l9 lab=tail_boost}
 C {devices/lab_pin.sym} 280 560 0 0 {name=l10 lab=boost}
@@ -128,7 +128,7 @@ T {Cc into the ground-referenced source x keeps the loop negative and off vin} 6
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 850 0 0 {name=C1 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 820 0 0 {name=l69 lab=vout}
 C {devices/lab_pin.sym} 600 880 0 0 {name=l70 lab=cm}
-T {3.3 pF, unity gain near 2.5 MHz with gm1 of 150 uS} 630 850 0 0 0.2 0.2 {}
+T {3.3 pF, with gm1 sets the crossover, 0.9 to 2.2 MHz over corners and loads} 630 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 600 1000 0 0 {name=R1 L=1 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 970 0 0 {name=l71 lab=cm}
 C {devices/lab_pin.sym} 600 1030 0 0 {name=l72 lab=x}
