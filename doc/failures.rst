@@ -143,6 +143,10 @@ Three routes were tried before the one kept:
    feedback loop at seven corner and load points, but needed 3.2 pF at 1 and 20 mA, which brings
    back the undershoot of the first route. No circuit that switches Ca with load was built.
 
+With the design below, Rz of about half and 1.6 times its value moved the worst driver-input
+margin between 1 mA and 20 mA (36.8 and 17.1 degrees, then 30.0 and 25.4 degrees) and raised
+neither, so Rz was left as it was.
+
 The design kept halves the mirror ratio of the driver (N = 24, diode W 32 um) and doubles the
 driver and its cascode (W 80 um), so that dropout holds. The gate pole at light load moves out by
 two. The amplifier tail is about 4 uA fixed plus a replica of the driver current at 1/10, capped
