@@ -109,18 +109,27 @@ def load_step(path):
     time = column(table, "time")
     load = column(table, "i(vload)")
     vout = column(table, "v(vout)")
+    power_good = column(table, "v(pg)")
+    supply = column(table, "v(vin)")
     half = 0.5 * (np.min(load) + np.max(load))
     t_rise = crossing(time, load, half, rising=True)
     t_fall = crossing(time, load, half, rising=False, after=t_rise)
-    before_rise = np.mean(vout[(time > t_rise - 1.5e-6) & (time < t_rise - 0.5e-6)])
-    before_fall = np.mean(vout[(time > t_fall - 1.5e-6) & (time < t_fall - 0.5e-6)])
+    settled_rise = (time > t_rise - 1.5e-6) & (time < t_rise - 0.5e-6)
+    settled_fall = (time > t_fall - 1.5e-6) & (time < t_fall - 0.5e-6)
     during_rise = (time > t_rise - 0.5e-6) & (time < t_fall - 0.5e-6)
     during_fall = time > t_fall - 0.5e-6
-    if not during_rise.any() or not during_fall.any():
+    if not during_rise.any() or not during_fall.any() or not settled_rise.any():
         raise MeasureError("steps leave no time to settle")
+
+    # pg is driven on vin; an edge counts if pg is below half of vin at any time during it,
+    # so a pg that never rose counts both edges
+    pg_low = power_good < 0.5 * supply
+    pg_falls = sum(bool(np.any(pg_low[edge])) for edge in (during_rise, during_fall))
+
     return {
-        "undershoot_mv": (before_rise - np.min(vout[during_rise])) * 1e3,
-        "overshoot_mv": (np.max(vout[during_fall]) - before_fall) * 1e3,
+        "undershoot_mv": (np.mean(vout[settled_rise]) - np.min(vout[during_rise])) * 1e3,
+        "overshoot_mv": (np.max(vout[during_fall]) - np.mean(vout[settled_fall])) * 1e3,
+        "pg_low_edges": pg_falls,
     }
 
 
