@@ -3,11 +3,11 @@ new_cell gate_driver
 
 # sizes as in the schematic: finger width, fingers and length of M1 (diode), M2 (cascode), M3 (stage)
 set w1 4
-set nf1 4
+set nf1 8
 set w2 5
-set nf2 8
+set nf2 16
 set w3 5
-set nf3 8
+set nf3 16
 set l3 0.5
 
 device diode sky130::sky130_fd_pr__pfet_01v8 w $w1 l 0.15 nf $nf1 guard 1 viagl 100 viagr 100

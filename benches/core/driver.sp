@@ -1,4 +1,4 @@
-gate driver alone: pass current against N times the diode current, N = 48, at 1.5 V and at equal drain voltages
+gate driver alone: pass current against N times the diode current, N = 24, at 1.5 V and at equal drain voltages
 
 .param iload=10m
 
@@ -76,7 +76,7 @@ let pass = 1000 * i(vload)
 echo "pass_ma = $&pass"
 echo "drain_difference_mv = $&spread"
 
-* the drawn slice (twelve fingers) against the drawn diode (four) is the mirror as laid out;
+* the drawn slice (twelve fingers) against the drawn diode (eight) is the mirror as laid out;
 * the schematic slices are single multi-finger instances, which the kit's model runs a few
 * percent stronger than the same fingers drawn apart
 let array = i(vload)
