@@ -436,3 +436,12 @@ ncas to the mirror cascodes through 500 kohm, 2 pF  0.47 %    33.1 dB          4
 Removing the ripple at x lowered the rejection at 1 MHz by about 6 dB, so at this corner it
 partly cancels the ripple that reaches vout by other paths. None of the changes was kept, and the
 row stays open.
+
+Output offset at light load
+---------------------------
+With the load-tracking tail at 4.8 uA at 0.1 mA, the startup bench read vout at 1.5156 V at
+ff_hot (1.04 %, against 1 %), and an operating point at the same corner and load gave 1.5149 V,
+so the error was a steady offset, not a slow settling. The same bench read 0.48 % with the fixed
+7.5 uA tail. The fixed part of the tail was widened from 1 to 1.25 um, which gives 0.11 to 0.65 %
+at the five corners (startup bench, schematic), with the phase margin at 0.1 mA still 51.6 to
+58.9 degrees (stability bench). A 1.5 um device gave 0.42 % but 49.3 degrees at ff_cold.

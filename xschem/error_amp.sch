@@ -17,12 +17,12 @@ C {devices/ipin.sym} -400 -40 0 0 {name=p10 lab=pcas}
 C {devices/ipin.sym} -400 0 0 0 {name=p11 lab=boost}
 C {devices/ipin.sym} -400 40 0 0 {name=p12 lab=boost_b}
 T {tail} 0 560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M1 L=2 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M1 L=2 W=1.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l1 lab=vss}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l2 lab=nbias}
 C {devices/lab_pin.sym} 20 570 0 0 {name=l3 lab=tail}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l4 lab=vss}
-T {about 4 uA, the fixed part of the tail; at W=1 the narrow-width shift gives less than half a unit} 50 620 0 0 0.2 0.2 {}
+T {about 5 uA, the fixed part of the tail; at W=1 the light-load tail left vout 1 % high at ff and 125 C} 50 620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 700 0 0 {name=M2 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 730 0 0 {name=l5 lab=vss}
 C {devices/lab_pin.sym} 280 700 0 0 {name=l6 lab=nbias}
