@@ -445,3 +445,19 @@ so the error was a steady offset, not a slow settling. The same bench read 0.48 
 7.5 uA tail. The fixed part of the tail was widened from 1 to 1.25 um, which gives 0.11 to 0.65 %
 at the five corners (startup bench, schematic), with the phase margin at 0.1 mA still 51.6 to
 58.9 degrees (stability bench). A 1.5 um device gave 0.42 % but 49.3 degrees at ff_cold.
+
+False operating points in the block benches
+-------------------------------------------
+With the drawn sense slice, the sense_drain bench at ff_cold and the servo bench at ff_hot gave no
+figures. The bench's integrator, which sets the pass gate one vsg below vin so that vout sinks the
+load, had settled at a vsg near 30 V, with g at -29 V and 6.5 mA in the sense device. The
+schematic slice happened to converge to the right point. vsg is now clamped to 0.2 to 1.8 V in
+the sense_drain, servo and sense benches, and the two runs read 0.31 % and 72.8 degrees.
+
+The psrr bench has a false point of its own. One mismatch sample at ff_cold (sample 13) read
+8.8 dB at 1 MHz and 9.8 dB at 10 kHz: gmin stepping had settled the wake latch at its metastable
+midpoint, with trk at 0.77 V, pg low and vout at 1.42 V. A 30 us transient of the same sample
+from en clears trk within 2 us and regulates at 1.505 V, and a pseudo-transient operating point
+gives 36.8 dB. A nodeset on trk is lost in gmin stepping. Turning gmin and source stepping off
+for every macro bench sends each operating point to the 5 ms pseudo-transient, which took 25 s in
+that sample but more than 15 minutes in others, so it was not kept and the row stays open.

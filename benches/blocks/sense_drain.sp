@@ -33,7 +33,8 @@ xslice15 vinslices g vout pass_slice
 * gate held one vsg below vin, with vsg set at dc by an integrator so that vout sinks iload
 * the 1 F integrator capacitor holds vsg still at every frequency of interest, and gtest
 * carries the gate filter test signal
-egate g 0 vol='v(vin) - v(vsg) - v(gtest)'
+* vsg is clamped to 0.2 to 1.8 V: unclamped, the operating point at ff_cold found vsg near 30 V with the drawn sense slice
+egate g 0 vol='v(vin) - min(max(v(vsg), 0.2), 1.8) - v(gtest)'
 vgtest gtest 0 dc 0 ac 0
 gsg 0 vsg cur='iload - i(vload)'
 csg vsg 0 1

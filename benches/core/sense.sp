@@ -14,7 +14,8 @@ xbias vin 0 nbias pbias ncas pcas bias
 
 * pass gate one vsg below vin through the driver diode's impedance, vsg set at dc so that
 * the slice carries its sixteenth of iload; the 1 F integrator is still at every test frequency
-egate gdrive 0 vol='v(vin) - v(vsg)'
+* vsg is clamped to 0.2 to 1.8 V: unclamped, the operating point at ff_cold found vsg near 30 V with the drawn sense slice
+egate gdrive 0 vol='v(vin) - min(max(v(vsg), 0.2), 1.8)'
 rgate gdrive g 2k
 gsg 0 vsg cur='iload / 16 - i(vslice)'
 csg vsg 0 1
