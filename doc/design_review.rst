@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design work, by reading and hand calculation only. Each finding below
-names the case that fails, the change made to the plan, and the run that covers it. Rows whose
+names the case that fails, the change made to the plan, and the run that covers it. Rows 13 to 15
+came from a second reading of the plan, and rows 16 to 21 from a review of the schematic at five
+corners. Rows whose
 cover is marked pending wait for a part that is not built yet, and every such row is also listed in
 ``signoff/pending``.
 
@@ -71,7 +73,10 @@ cover is marked pending wait for a part that is not built yet, and every such ro
      - minor
      - Phase is unwrapped from DC, and a loop whose DC phase is near 180 degrees reads a negative
        margin.
-     - ``phase_margin`` row; ``tests/test_loop.py``; the planted Cc fault is pending.
+     - ``phase_margin`` row; ``tests/test_loop.py``. With Cc planted on the output side the
+       feedback-input break still reads 83 to 110 degrees, because the positive loop closes
+       inside that break, so the planted fault is caught by the ``cc_path`` row instead (open,
+       listed in ``signoff/pending``).
    * - 9
      - The load-step rule was stated as a 30 ns lag, which on 100 pF allows far more than 150 mV.
      - minor
@@ -97,21 +102,82 @@ cover is marked pending wait for a part that is not built yet, and every such ro
      - Vin 1.95 V, load falling from 20 to 0.1 mA in 1 us: pg falls on the overshoot, the bypass
        joins the 10 pF filter capacitor to the pass gate and turns the array back on.
      - serious
-     - Not yet changed. The load-step bench now applies both edges and the ``overshoot`` row
-       holds the falling edge to 150 mV; buffering the filter from the gate is open.
-     - ``overshoot`` row (load_step bench).
+     - The filter bypass and the amplifier boost are driven by a wake latch in the enable cell,
+       set while en is low and ended by the first pg that lasts 0.3 to 0.45 us, so a later pg drop
+       cannot reach the filter. The falling edge still passes the upper threshold at the hot
+       corners for about 60 ns, which the comparator does not follow.
+     - ``overshoot`` and ``pg_in_step`` rows (load_step bench, which probes pg on both edges).
    * - 14
      - The loop broken at the feedback input cannot see the inner loop through Cc, which can
        oscillate at light and medium load.
      - serious
-     - The stability bench also probes the loop at the driver input by double injection. A faster
-       output mirror and 1.5 pF at the amplifier output stop the oscillations found at typical and
-       at ff, -40 C and 20 mA, but the margin there is still 7.5 to 78 degrees, and the
-       capacitor costs margin in the feedback loop at 0.1 mA.
-     - ``phase_margin_inner`` row (stability bench); open, listed in ``signoff/pending``.
+     - The stability bench also probes the loop at the driver input by double injection. The
+       driver now runs at N = 24 with twice the transconductance and the amplifier tail follows the
+       driver current, which meets the feedback loop's margin at every corner and load, but the
+       margin at the driver input is still 22 to 79 degrees.
+     - ``phase_margin`` and ``phase_margin_inner`` rows (stability bench); the second is open,
+       listed in ``signoff/pending``.
    * - 15
      - A load step that keeps pg high leaves the filter node behind the gate for three to four
        time constants, about 300 us at the slow corner, with no cancellation meanwhile.
      - serious
-     - Not yet changed. A bench now measures the rejection after a 0.1 to 10 mA step.
-     - ``step_burst_psrr`` row (step_burst bench); open, listed in ``signoff/pending``.
+     - Window detectors in the ripple cancellation block join gf to g, or pull gf up from vin,
+       while the two differ by more than 32 to 44 mV, and join f to z past 90 to 116 mV.
+     - ``step_burst_psrr`` row (step_burst bench); ``coupling_window`` row (tracking_window
+       bench).
+   * - 16
+     - A 0.5 mA load step with a 0.1 ns edge at 20 mA, ff_cold, rang at about 105 MHz on vout, a
+       and g with a damping near 0.05, and at tt and 20 mA the same resonance gave -5.4 dB of
+       rejection near 70 MHz. The 1 us edges of the load-step bench cannot show it.
+     - serious
+     - The driver runs at N = 24 with twice the transconductance, and the amplifier tail follows
+       the driver current. The ringing case now damps at 0.13 with no ring on vout, but the
+       margin at the driver input is still under 50 degrees at 1 and 20 mA, and the rejection
+       floor is still below 0 dB near 90 MHz at 10 and 20 mA.
+     - ``psrr_floor`` and ``phase_margin_inner`` rows; open, listed in ``signoff/pending``.
+   * - 17
+     - The cancellation's share of the 1 MHz rejection moves with the corner: with the injector's
+       drain on vin it carries the row at ss_hot (20.3 dB without it) and over-corrects at
+       ff_cold by 4.6 dB.
+     - minor
+     - The cancellation ratio itself stays within 0.982 to 1.017 at every corner. The spread comes
+       from supply ripple that reaches vout through the bias cell and the error amplifier, the
+       same path as the compensation-node ripple, which is still open.
+     - ``sense_drain_ripple``; ``sense_ratio`` and ``injector_gain`` rows of the drawn core;
+       ``cc_node_ripple`` (open).
+   * - 18
+     - Of 252 uVrms of output noise at tt, 249 came from the flicker noise of the error
+       amplifier's output mirror (1 by 0.5 um), not from the cancellation block.
+     - minor
+     - The mirror sources are degenerated by about 20 kohm, bypassed above a few MHz and shorted
+       while the amplifier is boosted. The top five contributors are in the design failure notes.
+     - ``noise`` stretch row (noise bench, ``.noise`` estimate).
+   * - 19
+     - The function row reads the worst output error after pg, inside the power-good window, so it
+       does not bound the settled accuracy.
+     - minor
+     - No change. The settled accuracy is held by the start-up row and by the model's output error.
+     - ``function`` and ``startup`` rows; the model is pending.
+   * - 20
+     - Two leaf sheets were typed out by a script, and the injector's ratio units were netlisted
+       with mult, so every unit shared one mismatch draw.
+     - minor
+     - Every sheet is hand-written, and the injector is a leaf of its own whose units are vector
+       instances, one mismatch draw each.
+     - ``lvs`` of the injector in ``signoff/moire_rail_core.toml``; ``injector_gain_mismatch`` row.
+   * - 21
+     - Over 20 mismatch samples the 10 kHz rejection spread from 47.4 to 74 dB at the slow
+       corners, so a 3-sigma sample would miss 45 dB.
+     - serious
+     - Traced to the error amplifier's output mirror: with only that pair mismatched the worst
+       samples read 52.9 and 56.7 dB, and with the amplifier's mismatch removed 68.2 dB. The
+       source degeneration of finding 18 also lowers the mirror's offset: 20 samples now read
+       53.2 to 72.6 dB at ss_cold (sigma 5.5 dB) and 55.6 to 72.4 dB at ss_hot (sigma 4.4 dB).
+     - ``psrr_10khz`` row, which has no mismatch run; the sampled runs are in the design failure
+       notes.
+   * - 22
+     - The window detectors added to the ripple cancellation block, which let gf follow g and f
+       follow z after a load step, change the architecture.
+     - open
+     - The change has not yet had a review by readers outside the work.
+     - ``step_burst_psrr`` and ``coupling_window`` rows; listed in ``signoff/pending``.
