@@ -170,6 +170,11 @@ The fix belongs to the error amplifier (a mirror of larger area, or folding sour
 less of the supply) and is not made here. The psrr_10khz row runs without mismatch, so it is met
 at every corner, but its mismatch spread stands as a risk.
 
+The 10 kHz rejection over mismatch was run again after the mirror degeneration (psrr bench, 20
+samples, 10 mA, schematic with the drawn core extracted, commit 9fc0d30). It reads 53.2 to 72.6 dB
+at ss_cold (sigma 5.5 dB) and 55.6 to 72.4 dB at ss_hot (sigma 4.4 dB), against 47.4 to 74.1 dB
+and 47.8 to 73.9 dB before.
+
 Cancellation lost after a load step
 -----------------------------------
 After a 0.1 to 10 mA step that kept pg high, the step_burst bench read 20.3 dB at ss_hot (schematic,
@@ -461,8 +466,3 @@ from en clears trk within 2 us and regulates at 1.505 V, and a pseudo-transient 
 gives 36.8 dB. A nodeset on trk is lost in gmin stepping. Turning gmin and source stepping off
 for every macro bench sends each operating point to the 5 ms pseudo-transient, which took 25 s in
 that sample but more than 15 minutes in others, so it was not kept and the row stays open.
-
-The 10 kHz rejection over mismatch was run again after the mirror degeneration (psrr bench, 20
-samples, 10 mA, schematic with the drawn core extracted, commit 9fc0d30). It reads 53.2 to 72.6 dB
-at ss_cold (sigma 5.5 dB) and 55.6 to 72.4 dB at ss_hot (sigma 4.4 dB), against 47.4 to 74.1 dB
-and 47.8 to 73.9 dB before.
