@@ -71,5 +71,10 @@ clean:
 	rm -rf build
 
 # once-only crossings run, outside CI; its results are recorded in doc/crossings.rst
+CROSSINGS := ss_cold_lowrc ss_hot_lowrc ff_cold_highrc ff_hot_lowvin
+
 crossings: all
-	crossings/run | tee build/crossings.txt
+	$(MAKE) -j4 $(CROSSINGS:%=crossings-%)
+
+crossings-%:
+	crossings/run $* > build/crossings.$*.txt

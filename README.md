@@ -15,7 +15,7 @@ target is 24 dB of rejection at 1 MHz at every corner after extraction, and wake
        │ diode PMOS   │ pass array, 16 slices │ sense slice    │
        └─g────────────┴─g───────┐             │ gate gf        │
    gate_driver  ▲ (NMOS CS,     │ vout        │ drain held     │
-   cascoded)    │ I_pass / 48)  │             │ at vout        │
+   cascoded)    │ I_pass / 24)  │             │ at vout        │
  vref ─► error_amp ─a───────────┘             ▼                │
  fb ───►  (Cc, Rz from vout)        ffrc: RC filter g → gf (C to vin),
  divider (vout → uv, fb, ov)        AC coupling, injector x16 ──► vout
@@ -53,45 +53,72 @@ target is 24 dB of rejection at 1 MHz at every corner after extraction, and wake
 
 ## Results
 
-Every figure below is from the schematic (leaf cells netlisted from xschem, estimated wire loads,
-no layout drawn yet), from one `signoff run signoff/moire_rail.toml` of 2026-12-24 on commit ea1d999, at the five corners of the specification: tt (1.85 V, 27 C), ss at 1.75 V at
--40 and 125 C, ff at 1.95 V at -40 and 125 C. The worst column names its corner. Where a row is
-judged at several loads or samples, the typical column gives the worst of them. Rows marked open
-are listed with their reasons in `signoff/pending`. No figure yet comes from the model or an
-extracted layout.
+Two runs give the figures below, at the five corners of the specification: tt (1.85 V, 27 C), ss
+at 1.75 V at -40 and 125 C, ff at 1.95 V at -40 and 125 C. The schematic column is one
+`signoff run` of commit 9fc0d30 with every leaf cell netlisted from xschem (a scratch copy of
+`signoff/moire_rail.toml` without its layout keys, estimated wire loads in). The extracted column
+is one `signoff run signoff/moire_rail.toml` of commit c45bad5, in which the sense slice, the
+injector and the gate driver are simulated from their extracted layouts and every other cell from
+its schematic. The sense-drain and servo rows of that column come from `signoff sim` at each corner
+on commit 17fefb7, after their bench's gate integrator was clamped. Each cell gives the typical
+figure, then the worst over corners with its corner. Where a row is judged at several loads or
+samples, the typical figure is the worst of them. Open rows are listed with their reasons in
+`signoff/pending`. No figure yet comes from the model.
 
-| row | limit | typical | worst over corners | status |
+| row | limit | schematic | drawn core extracted | status |
 |---|---|---|---|---|
-| function (tt and every corner): output error after pg | at most 5 % | 3.91 % | 4.21 % (ff_cold) | met |
-| count against the power-good delay | at most 1 clock | 0.34 | 0.93 (ff_hot) | met |
-| wake-up, en to Vout within 1 %, 10 mA | at most 3 us | 0.70 us | 0.86 us (ss_hot) | met |
-| PSRR at 1 MHz, 10 mA | at least 24 dB | 37.3 dB | 36.8 dB (ff_cold) | met |
-| PSRR at 1 MHz, 20 mismatch samples | at least 24 dB | 36.7 dB | typical only | met |
-| PSRR at 10 kHz, 10 mA | at least 45 dB | 70.1 dB | 61.3 dB (ss_hot) | met |
-| undershoot, 0.1 to 20 mA in 1 us | at most 150 mV | 88 mV | 160 mV (ff_hot) | open |
-| phase margin at 0.1, 1 and 20 mA | at least 50 deg | 49.5 deg (0.1 mA) | 45.9 deg (ff_hot, 0.1 mA) | open |
-| dropout at 20 mA | at most 200 mV | | 175 mV (ss_hot only) | met |
-| quiescent current, no load | at most 200 uA | 102 uA | typical only | met |
-| start-up, Vin ramp with en high, error 10 us later | at most 1 % | 0.007 % | 0.019 % (ff_hot) | met |
+| function (tt and every corner): output error after pg | at most 5 % | 3.14 %, 3.41 % (ff_cold) | 3.13 %, 3.40 % (ff_cold) | met |
+| count against the power-good delay | at most 1 clock | 0.72, 0.83 (ss_cold) | 0.82, 0.91 (ss_cold) | met |
+| wake-up, en to Vout within 1 %, 10 mA | at most 3 us | 0.95 us, 1.19 us (ss_hot) | 0.95 us, 1.20 us (ss_hot) | met |
+| PSRR at 1 MHz, 10 mA | at least 24 dB | 37.5 dB, 37.0 dB (ff_cold) | 37.1 dB, 36.5 dB (ff_cold) | met |
+| PSRR at 1 MHz, 20 mismatch samples at each corner | at least 24 dB | 37.5 dB, 36.2 dB (ss_cold) | 36.6 dB, 7.5 dB (ff_cold, one false operating point; 36.1 dB in the other 99) | open |
+| PSRR at 10 kHz, 10 mA | at least 45 dB | 70.6 dB, 63.1 dB (ss_hot) | 70.4 dB, 63.0 dB (ss_hot) | met |
+| undershoot, 0.1 to 20 mA in 1 us | at most 150 mV | 84 mV, 139 mV (ss_hot) | 86 mV, 142 mV (ss_hot) | met |
+| phase margin at 0.1, 1 and 20 mA | at least 50 deg | 55.8 deg, 51.7 deg (ff_cold, 0.1 mA) | 55.7 deg, 51.6 deg (ff_cold, 0.1 mA) | met |
+| dropout at 20 mA, ss_hot only | at most 200 mV | 174 mV | 175 mV | met |
+| quiescent current, no load, tt only | at most 200 uA | 108 uA | 108 uA | met |
+| start-up, Vin ramp with en high, error 10 us later | at most 1 % | 0.19 %, 0.65 % (ff_hot) | 0.19 %, 0.65 % (ff_hot) | met |
 | model PSRR against the transistors | at most 3 dB | | | open, no model |
 | sequencer bench, reset test, setup, hold, routing | 0 failures, no negative slack | | | open, not built |
-| stretch: PSRR at 1 MHz, typical, extracted | at least 34 dB | 37.3 dB (schematic) | | met on the schematic only |
-| stretch: output noise, 10 Hz to 100 kHz, .noise estimate | at most 80 uV | 252 uV | 277 uV (ss_hot) | missed |
-| burst PSRR, 3 to 8 us after en | at least 24 dB | 33.5 dB | 17.7 dB (ss_hot) | open |
-| PSRR after a 0.1 to 10 mA step with pg high | at least 24 dB | 37.4 dB | 20.3 dB (ss_hot) | open |
-| overshoot, 20 to 0.1 mA in 1 us | at most 150 mV | 58 mV | 87 mV (ss_hot) | met |
-| phase margin at the driver input | at least 50 deg | 18.6 deg (1 mA) | 7.5 deg (ff_cold, 20 mA) | open |
-| ripple at the Cc node, 1 MHz | at most 1 % | 2.1 % | 3.5 % (ss_hot) | open |
-| sense drain ripple, 1 MHz | at most 1 % | 0.30 % | 0.92 % (ss_hot) | met |
-| sense drain servo phase margin | at least 50 deg | 67.7 deg | 67.7 deg (tt) | met |
+| stretch: PSRR at 1 MHz, typical, extracted | at least 34 dB | 37.5 dB | 37.1 dB | met |
+| stretch: output noise, 10 Hz to 100 kHz, .noise estimate | at most 80 uV | 87.6 uV, 102 uV (ff_hot) | 87.6 uV, 102 uV (ff_hot) | missed |
+| burst PSRR, 3 to 8 us after en | at least 24 dB | 27.4 dB, 16.3 dB (ss_hot) | 29.5 dB, 15.3 dB (ss_hot) | open |
+| PSRR after a 0.1 to 10 mA step with pg high | at least 24 dB | 39.6 dB, 32.1 dB (ss_hot) | 39.1 dB, 32.2 dB (ss_hot) | met |
+| overshoot, 20 to 0.1 mA in 1 us | at most 150 mV | 75 mV, 109 mV (ff_hot) | 76 mV, 110 mV (ff_hot) | met |
+| load-step edges during which pg falls | none | 0 | 0 | met |
+| phase margin at the driver input | at least 50 deg | 36.5 deg (1 mA), 20.2 deg (ff_cold, 20 mA) | 37.7 deg (1 mA), 22.3 deg (ff_cold, 20 mA) | open |
+| lowest PSRR, 100 Hz to 100 MHz, 0.1, 10 and 20 mA | at least 0 dB | -2.8 dB, -5.3 dB (ff_cold, 20 mA) | -2.5 dB, -5.0 dB (ff_cold, 20 mA) | open |
+| ripple at the Cc node, 1 MHz | at most 1 % | 2.25 %, 3.65 % (ss_hot) | 2.27 %, 3.65 % (ss_hot) | open |
+| sense drain ripple, 1 MHz | at most 1 % | 0.30 %, 0.92 % (ss_hot) | 0.33 %, 0.98 % (ss_hot) | met |
+| sense drain servo phase margin | at least 50 deg | 67.7 deg, 67.7 deg (tt) | 69.0 deg, 69.0 deg (tt) | met |
+| Cc path phase at 10 MHz | at least 90 deg | 139 deg, 135 deg (ss_hot) | 139 deg, 134 deg (ss_hot) | met |
+| filter offset, gf against g, 0.1 and 10 mA | at most 1 mV | 0.02 mV, 0.12 mV (ss_hot) | 0.02 mV, 0.14 mV (ff_cold) | met |
+| coupling filter tracking window | at least 70 mV | 101 mV, 90 mV (ss_cold) | 101 mV, 90 mV (ss_cold) | met |
 
-The rows above the stretch rows are the specification's. The last seven are the project's own,
-from the design review. The compensation is a compromise: with 1 pF at the error amplifier output
-every binding row was met, but the output oscillated by 70 mV peak to peak at ff, -40 C and
-20 mA; 1.5 pF stops that oscillation and misses the undershoot row at the hot corners and the
-phase-margin row at 0.1 mA, each by up to 8 %. With the cancellation block in, the noise estimate rose from the 88 uV
-that a development run of the core alone gave at typical. Which device dominates it has not been
-analysed yet.
+The rows above the stretch rows are the specification's, and the rest are the project's own,
+from the design review. The one low mismatch sample at ff_cold is a false operating point of the
+wake latch, found by gmin stepping with the drawn core in; the same sample woken from en in a
+transient regulates normally (see the design failure notes). The noise is set by the error
+amplifier's output mirror, whose sources are now degenerated; the ripple cancellation block adds
+under 0.1 uV.
+
+### Drawn core
+
+`signoff run signoff/moire_rail_core.toml` of commit 17fefb7 judges each drawn cell alone, on its
+extracted layout, at the same five corners. Every cell passes the kit's KLayout DRC and Magic's
+full rules with no error, and matches its schematic in LVS.
+
+| cell | area | row | limit | typical | worst |
+|---|---|---|---|---|---|
+| sense_slice | 310 um2 | sense current against its pass slice at 1 MHz | at most 3 % | 0.57 % | 1.21 % (ss_cold) |
+| sense_slice | | the same, 10 mismatch samples at tt | at most 6 % | 2.47 % | |
+| injector | 6516 um2 | current into vout against 16 times its input at 1 MHz | at most 3 % | 1.38 % | 3.25 % (ff_hot), open |
+| injector | | the same, 10 mismatch samples at tt | at most 6 % | 3.18 % | |
+| gate_driver | 212 um2 | drawn pass slice against 1.5 times the diode, 0.1 and 20 mA | at most 3 % | 0.11 % | 0.57 % (ff_cold, 0.1 mA) |
+
+| sense_slice | injector | gate_driver |
+|---|---|---|
+| ![sense_slice](doc/layout/sense_slice.png) | ![injector](doc/layout/injector.png) | ![gate_driver](doc/layout/gate_driver.png) |
 
 ## Sign-off
 
@@ -99,22 +126,28 @@ The project is judged by `signoff`, a sign-off command installed on the machine 
 project. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN
 has every failing item listed in `signoff/pending`, with its reason. The corners, the rows of the
 specification and their limits are in `signoff/moire_rail.limits.toml`, a copy of the locked file.
-The project's own rows and the benches are in `signoff/moire_rail.toml`.
+The project's own rows and the benches are in `signoff/moire_rail.toml`, which simulates the drawn
+cells from their extracted layouts. `signoff/moire_rail_core.toml` judges the drawn core alone
+(DRC, LVS, extraction and one row for each cell), with its corners in the locked
+`signoff/moire_rail_core.limits.toml`.
 
 ## Use
 
-The tools are ngspice, xschem, Icarus Verilog and signoff with the sky130A kit under `$PDK_ROOT`,
-and Python 3 with the packages in `requirements.txt`.
+The tools are ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog and signoff with the sky130A
+kit under `$PDK_ROOT`, and Python 3 with the packages in `requirements.txt`.
 
 The main job wakes the whole macro with the sequencer at the typical corner and prints the output
 error, the count against the power-good delay, the wake-up time and the rejection at 1 MHz:
 
     python3 -m pip install -r requirements.txt && make demo
 
-The tests, as CI runs them (it installs what it uses, then runs `make test`, which is
-`signoff run signoff/moire_rail.toml` followed by the project's own tests):
+The tests, as CI runs them (it installs what it uses, then runs `make test`, which draws the
+layouts, runs `signoff run` on both configurations and then the project's own tests):
 
     bash .ci/run
+
+The crossings run, outside CI, runs each block's shortest bench once at the corners that the
+sign-off skips (`make crossings`); its results are in `doc/crossings.rst`.
 
 ## Repository
 
@@ -124,8 +157,8 @@ The tests, as CI runs them (it installs what it uses, then runs `make test`, whi
 | layout | one Magic Tcl script for each drawn cell; `make layout` writes build/layout, `make layout-plots` the pictures in doc/layout |
 | spice | the top cell |
 | rtl | the sequencer and its d_cosim wrapper |
-| benches | ngspice decks, one a bench; benches/blocks holds block benches |
+| benches | ngspice decks, one a bench; benches/blocks holds block benches, benches/core the drawn core's |
 | measure | figures computed from bench waveforms, with tests in tests |
 | signoff | the two configurations (the macro, and the drawn core alone), the locked limits and the pending list |
 | crossings | corners that the sign-off skips, and the script behind `make crossings` |
-| doc | design review table and design failure notes |
+| doc | design review table, design failure notes, the crossings run and the layout pictures |
