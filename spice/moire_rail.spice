@@ -46,7 +46,8 @@ xov vin vss vref ov ibias ov_ok pg_comparator
 * output capacitor, 100 pF
 xcout vout vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=55 m=55
 
-* estimated wire loads; the pass gate runs the length of the array
+* estimated wire loads of the nets routed between cells; the pass gate runs the length of the
+* array. The injector's nets (sn, z, f, vb, vbc) lie in its drawn array, which extraction covers.
 cw_g g vss 150f
 cw_gf gf vss 40f
 cw_a a_driver vss 30f
@@ -56,11 +57,6 @@ cw_ov ov vss 10f
 cw_sx sx vss 30f
 cw_cg cg vss 30f
 cw_so so vss 30f
-cw_sn sn vss 20f
-cw_z z vss 20f
-cw_f f vss 10f
-cw_vb vb vss 20f
-cw_vbc vbc vss 10f
 cw_ibias ibias vss 40f
 cw_pbias pbias vss 40f
 cw_ncas ncas vss 30f
