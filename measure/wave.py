@@ -118,7 +118,7 @@ def load_step(path):
     settled_fall = (time > t_fall - 1.5e-6) & (time < t_fall - 0.5e-6)
     during_rise = (time > t_rise - 0.5e-6) & (time < t_fall - 0.5e-6)
     during_fall = time > t_fall - 0.5e-6
-    if not during_rise.any() or not during_fall.any() or not settled_rise.any():
+    if not (during_rise.any() and during_fall.any() and settled_rise.any() and settled_fall.any()):
         raise MeasureError("steps leave no time to settle")
 
     # pg is driven on vin; an edge counts if pg is below half of vin at any time during it,

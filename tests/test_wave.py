@@ -148,3 +148,12 @@ def test_step_burst_without_pg_fails(tmp_path):
     path = write_table(tmp_path / "no_pg.dat", table)
     with pytest.raises(MeasureError):
         wave.step_burst(path)
+
+
+def test_load_step_without_settled_time_before_the_fall_fails(tmp_path):
+    table = wave.read_table(load_step_table(tmp_path, 0.05, 0.05))
+    time = table["time"]
+    keep = (time < 4.9e-6) | (time > 6.1e-6)
+    short = {name: values[keep] for name, values in table.items()}
+    with pytest.raises(wave.MeasureError):
+        wave.load_step(write_table(tmp_path / "gap.dat", short))

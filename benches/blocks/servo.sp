@@ -30,7 +30,7 @@ xslice14 vin g vout pass_slice
 xslice15 vin g vout pass_slice
 
 * gate one vsg below vin, with vsg set at dc so that vout sinks iload
-* vsg is clamped to 0.2 to 1.8 V: unclamped, the operating point at ff_cold found vsg near 30 V with the drawn sense slice
+* vsg is clamped to 0.2 to 1.8 V: unclamped, the operating point at ff_hot lost vsg with the drawn sense slice
 egate g 0 vol='v(vin) - min(max(v(vsg), 0.2), 1.8)'
 gsg 0 vsg cur='iload - i(vload)'
 csg vsg 0 1

@@ -14,7 +14,7 @@ xbias vin 0 nbias pbias ncas pcas bias
 
 * pass gate one vsg below vin through the driver diode's impedance, vsg set at dc so that
 * the slice carries its sixteenth of iload; the 1 F integrator is still at every test frequency
-* vsg is clamped to 0.2 to 1.8 V: unclamped, the operating point at ff_cold found vsg near 30 V with the drawn sense slice
+* vsg is clamped to 0.2 to 1.8 V, as in the sense_drain bench, whose unclamped operating point found vsg near 30 V
 egate gdrive 0 vol='v(vin) - min(max(v(vsg), 0.2), 1.8)'
 rgate gdrive g 2k
 gsg 0 vsg cur='iload / 16 - i(vslice)'
