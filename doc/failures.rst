@@ -466,3 +466,21 @@ from en clears trk within 2 us and regulates at 1.505 V, and a pseudo-transient 
 gives 36.8 dB. A nodeset on trk is lost in gmin stepping. Turning gmin and source stepping off
 for every macro bench sends each operating point to the 5 ms pseudo-transient, which took 25 s in
 that sample but more than 15 minutes in others, so it was not kept and the row stays open.
+
+Cc fault that the feedback break does not see
+---------------------------------------------
+With Cc planted on the output side of the mirror, the stability bench read 83 to 110 degrees at
+the feedback input (tt, ss_cold and ss_hot, schematic), while the macro oscillated in the load
+step and its operating point at ff_cold did not finish in 10 minutes. The positive loop through
+Cc closes inside the feedback break, so that break cannot see it. The cc_path bench now checks
+the polarity of the Cc path alone (error amplifier and driver, 10 MHz): 134 to 147 degrees as
+built and 41 to 59 degrees with the fault (tt, ss_hot and ff_cold, schematic). The margin at the
+driver input, which breaks every loop, stays the phase_margin_inner row.
+
+Injector gain and the coupling window
+-------------------------------------
+The injector bench (drawn core, extracted) read 2.46 % at ff_hot before the window detectors went
+into ffrc and 3.25 % after, against 3 %. With the gate of the coupling window's input device
+(pfet_01v8_lvt, W 8 um, L 1 um) moved off z it reads 2.47 %, so its gate capacitance on z is the
+cause. Halving that device's width gave 2.96 %, which was not kept, because the window's spread
+over mismatch was not run again at that size. The row stays open.
