@@ -10,6 +10,8 @@ xdut vin 0 vout vref ibias en pg moire_rail
 iload vout 0 {iload}
 
 .control
+set wr_singlescale
+set wr_vecnames
 save v(vin) v(vout)
 op
 ac dec 20 100 100meg
@@ -17,5 +19,6 @@ let rejection = db(v(vin)) - db(v(vout))
 meas ac psrr_1mhz_db find rejection at=1meg
 meas ac psrr_10khz_db find rejection at=10k
 meas ac psrr_min_db min rejection from=100 to=100meg
+wrdata psrr.dat rejection
 .endc
 .end

@@ -11,8 +11,8 @@ rload vout 0 150
 .control
 set wr_singlescale
 set wr_vecnames
-save v(en) v(vout)
+save v(en) v(vout) v(pg)
 tran 2n 8u
-wrdata wake.dat v(en) v(vout)
+wrdata wake.dat v(en) v(vout) v(pg)
 .endc
 .end
