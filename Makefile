@@ -8,7 +8,7 @@ CONFIG := signoff/moire_rail.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := sense_slice gate_driver injector
 
-.PHONY: all netlists layout layout-plots sequencer sequencer-test check signoff signoff-core test demo crossings clean
+.PHONY: all netlists layout layout-plots plots sequencer sequencer-test check signoff signoff-core test demo crossings clean
 
 all: netlists layout sequencer
 
@@ -37,6 +37,15 @@ signoff-core: all
 # the committed pictures in doc/layout come from this target
 layout-plots: layout
 	klayout -b -r layout/plot.py -rd cells="$(LAYOUTS)"
+
+# the committed plots in doc/plots come from this target, drawn from the folders that signoff wrote.
+# Set PLOT_COMMIT to the commit of those runs when HEAD has moved since.
+PLOT_RUNS ?= build/signoff/moire_rail
+PLOT_COMMIT ?= $(shell git describe --always --dirty --exclude '*' --abbrev=12)
+PLOT_FLAGS ?=
+
+plots:
+	$(PYTHON) -m plots.plot --run $(PLOT_COMMIT) $(PLOT_FLAGS) $(PLOT_RUNS)
 
 sequencer: build/seq/sequencer.vvp
 
