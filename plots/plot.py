@@ -176,7 +176,7 @@ def footnote(figure, commit):
 
 
 def save(figure, path, limit=MAX_BYTES):
-    figure.savefig(path, dpi=DPI, metadata={"Software": None})
+    figure.savefig(path, dpi=DPI, metadata={"Software": "plots/plot.py through make plots"})
     plt.close(figure)
     size = os.path.getsize(path)
     if size > limit:
