@@ -54,6 +54,7 @@ def test_short_sweep_fails(tmp_path):
         plot.read_rejection(path)
 
 
+@pytest.mark.filterwarnings("ignore:loadtxt")
 @pytest.mark.parametrize("text", [
     "",
     " frequency  rejection\n",
