@@ -8,7 +8,7 @@ CONFIG := signoff/moire_rail.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := sense_slice gate_driver injector
 
-.PHONY: all netlists layout layout-plots sequencer sequencer-test check signoff signoff-core test demo crossings clean
+.PHONY: all netlists layout layout-plots sequencer sequencer-test flow check signoff signoff-core test demo crossings clean
 
 all: netlists layout sequencer
 
@@ -51,6 +51,10 @@ build/seq/short_test.vvp: tests/sequencer/short_test.sv rtl/sequencer.sv
 
 sequencer-test: build/seq/short_test.vvp
 	vvp -n $<
+
+# the stock OpenROAD flow on the sequencer, into build/flow
+flow:
+	flow/run
 
 check: all sequencer-test
 	$(PYTHON) -m pytest -q tests
