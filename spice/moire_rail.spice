@@ -43,15 +43,26 @@ xinjector vin vss vout sn z f vb vbc pbias injector
 xuv vin vss uv vref ibias uv_ok pg_comparator
 xov vin vss vref ov ibias ov_ok pg_comparator
 
-* output capacitor, 100 pF
-xcout vout vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=55 m=55
+* output capacitor
+xcout vout vss output_cap
 
-* estimated wire loads of the nets routed between cells; the pass gate runs the length of the
-* array. The injector's nets (sn, z, f, vb, vbc) lie in its drawn array, which extraction covers.
+* estimated wire loads of the nets routed between cells
+xwires vss g gf a_driver fb_divider uv ov sx cg so ibias pbias ncas pcas trk trk_b uv_ok ov_ok core_wires
+
+.ends moire_rail_core
+
+* 100 pF of MIM, also simulated alone by the model
+.subckt output_cap vout vss
+xc vout vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=55 m=55
+.ends output_cap
+
+* The pass gate runs the length of the array. The injector's nets (sn, z, f, vb, vbc) lie in its
+* drawn array, which extraction covers. The model's loop block loads its nets with this cell too.
+.subckt core_wires vss g gf a fb uv ov sx cg so ibias pbias ncas pcas trk trk_b uv_ok ov_ok
 cw_g g vss 150f
 cw_gf gf vss 40f
-cw_a a_driver vss 30f
-cw_fb fb_divider vss 10f
+cw_a a vss 30f
+cw_fb fb vss 10f
 cw_uv uv vss 10f
 cw_ov ov vss 10f
 cw_sx sx vss 30f
@@ -65,5 +76,4 @@ cw_trk trk vss 20f
 cw_trk_b trk_b vss 20f
 cw_uv_ok uv_ok vss 5f
 cw_ov_ok ov_ok vss 5f
-
-.ends moire_rail_core
+.ends core_wires
