@@ -52,6 +52,11 @@ build/seq/short_test.vvp: tests/sequencer/short_test.sv rtl/sequencer.sv
 sequencer-test: build/seq/short_test.vvp
 	vvp -n $<
 
+# the same script as the sequencer command bench, run into build/sequencer
+.PHONY: sequencer-bench
+sequencer-bench:
+	$(PYTHON) benches/sequencer/run.py
+
 check: all sequencer-test
 	$(PYTHON) -m pytest -q tests
 
