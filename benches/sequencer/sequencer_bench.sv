@@ -3,6 +3,8 @@
 module sequencer_bench;
 
     localparam real PERIOD = 20.0;
+    localparam int  PERIOD_PS = 20000;
+    localparam int  FIRST_EDGE_PS = 10000;
     localparam int  DEFAULT_SEED = 1;
     localparam int  DEFAULT_RUNS = 400;
     localparam int  COUNT_LIMIT = 255;
@@ -78,20 +80,29 @@ module sequencer_bench;
 
     // macro stand-in
     // The run's plan is a list of pg levels at times after en rises. pg falls
-    // drop_ns after en falls, and no plan starts before that drop has passed,
-    // so a stale pg from the last run is still high at a quick restart.
+    // drop_ns after en falls, up to 150 ns and so later than a tm low of one or
+    // two clocks, and every plan starts after that drop. A quick restart then
+    // begins with the last run's pg still high.
     real plan_ns[$];
     bit  plan_level[$];
     real drop_ns = 50.0;
     int  generation = 0;
+    int  en_rises = 0;
     real en_rise_ns = 0.0;
     real pg_rise_ns = -1.0;
+
+    // A pg edge on a rising clock edge would race the samplers of the RTL and
+    // of the model, so it is moved 1 ps later.
+    function automatic real clear_of_edge(input real delay_ns);
+        longint at_ps = longint'(($realtime + delay_ns) * 1000.0);
+        return (at_ps - FIRST_EDGE_PS) % PERIOD_PS == 0 ? delay_ns + 0.001 : delay_ns;
+    endfunction
 
     task automatic follow_plan(input int own_generation);
         for (int index = 0; index < plan_ns.size(); index++) begin
             real wait_ns = en_rise_ns + plan_ns[index] - $realtime;
             if (wait_ns > 0.0)
-                #(wait_ns);
+                #(clear_of_edge(wait_ns));
             if (generation != own_generation)
                 return;
             pg = plan_level[index];
@@ -101,13 +112,14 @@ module sequencer_bench;
     endtask
 
     task automatic drop_pg(input real delay_ns);
-        #(delay_ns);
+        #(clear_of_edge(delay_ns));
         pg = 1'b0;
     endtask
 
     always @(en) begin
         generation++;
         if (en === 1'b1) begin
+            en_rises++;
             en_rise_ns = $realtime;
             pg_rise_ns = -1.0;
             fork
@@ -130,7 +142,7 @@ module sequencer_bench;
             else
                 #(PERIOD - 0.001 * $urandom_range(50, 1));
         end else begin
-            #(0.001 * $urandom_range(19999, 1));
+            #(0.001 * $urandom_range(PERIOD_PS - 1, 1));
         end
     endtask
 
@@ -139,8 +151,8 @@ module sequencer_bench;
         int unsigned phase_ps;
         case ($urandom_range(3))
             0: phase_ps = $urandom_range(50, 1);
-            1: phase_ps = 20000 - $urandom_range(50, 1);
-            default: phase_ps = $urandom_range(19999, 1);
+            1: phase_ps = PERIOD_PS - $urandom_range(50, 1);
+            default: phase_ps = $urandom_range(PERIOD_PS - 1, 1);
         endcase
         return $urandom_range(last_clock, first_clock) * PERIOD + 0.001 * phase_ps;
     endfunction
@@ -197,11 +209,12 @@ module sequencer_bench;
         endcase
     endtask
 
-    task automatic wait_en(input string name);
-        for (int clock = 0; clock < EN_WAIT_CLOCKS && en !== 1'b1; clock++)
+    // en can still be high from the last run when tm returns, so rises are counted
+    task automatic wait_rise(input string name, input int rises_before);
+        for (int clock = 0; clock < EN_WAIT_CLOCKS && en_rises == rises_before; clock++)
             @(negedge clk);
-        if (en !== 1'b1)
-            fail({name, ": en did not rise"});
+        if (en_rises == rises_before)
+            fail({name, ": en did not rise again"});
     endtask
 
     task automatic wait_frame(input string name, output bit found);
@@ -261,6 +274,7 @@ module sequencer_bench;
         bit         found;
         logic [7:0] value;
         int         draw;
+        int         rises;
 
         draw = $urandom_range(99);
         kind = draw < 34 ? CLEAN : draw < 42 ? SHORT : draw < 47 ? LATE : draw < 65 ? GLITCH :
@@ -270,25 +284,29 @@ module sequencer_bench;
         make_plan(kind);
 
         // tm low for one or two clocks mostly, sometimes longer
+        rises = en_rises;
         restart($urandom_range(3) == 0 ? $urandom_range(12, 3) : $urandom_range(2, 1));
-        wait_en(name);
+        wait_rise(name, rises);
 
         case (kind)
             ABORT: begin
                 repeat ($urandom_range(integer'(plan_ns[0] / PERIOD) - 2, 1)) @(posedge clk);
+                rises = en_rises;
                 restart($urandom_range(2, 1));
-                wait_en(name);
+                wait_rise(name, rises);
             end
             RESET_COUNT: begin
                 repeat ($urandom_range(integer'(plan_ns[0] / PERIOD) + 1, 1)) @(posedge clk);
+                rises = en_rises;
                 pulse_reset();
-                wait_en(name);
+                wait_rise(name, rises);
             end
             RESET_FRAME: begin
                 wait_frame(name, found);
                 repeat ($urandom_range(9)) @(posedge clk);
+                rises = en_rises;
                 pulse_reset();
-                wait_en(name);
+                wait_rise(name, rises);
             end
             default: ;
         endcase
