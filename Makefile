@@ -65,6 +65,11 @@ sequencer-test: build/seq/short_test.vvp
 flow:
 	flow/run
 
+# the same script as the sequencer command bench, run into build/sequencer
+.PHONY: sequencer-bench
+sequencer-bench:
+	$(PYTHON) benches/sequencer/run.py
+
 check: all sequencer-test
 	$(PYTHON) -m pytest -q tests
 
