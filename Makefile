@@ -8,7 +8,7 @@ CONFIG := signoff/moire_rail.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := sense_slice gate_driver injector
 
-.PHONY: all netlists layout layout-plots plots sequencer sequencer-test flow check signoff signoff-core test demo crossings clean
+.PHONY: all netlists layout layout-plots plots sequencer sequencer-test flow check signoff signoff-core test demo crossings yield clean
 
 all: netlists layout sequencer
 
@@ -96,3 +96,13 @@ crossings: all
 
 crossings-%:
 	crossings/run $* > build/crossings.$*.txt
+
+# long mismatch yield of the cancellation on the model, outside CI; recorded in doc/yield.rst
+YIELD_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+
+yield: all
+	@for corner in $(YIELD_CORNERS); do \
+		signoff sim $(CONFIG) model --corner $$corner --out build/yield/$$corner || exit 1; \
+	done
+	$(PYTHON) -m model.cancellation_yield --draws 10000 --seed 1 $(YIELD_CORNERS:%=build/yield/%) \
+		| tee build/yield/yield.txt

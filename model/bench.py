@@ -157,8 +157,13 @@ def main(argv):
     line = read_wrdata(line_path)
     gate = vector(line, "g_ripple", line_path)
     filtered = vector(line, "gf_ripple", line_path)
-    filter_corner = psrr.corner_frequency(frequency, filtered / gate, rising=False)
-    coupling_corner = psrr.corner_frequency(frequency, block["gain"], rising=True)
+    corners = {}
+    for name, response, rising in (("filter_corner_khz", filtered / gate, False),
+                                   ("coupling_corner_khz", block["gain"], True)):
+        try:
+            corners[name] = psrr.corner_frequency(frequency, response, rising=rising) / 1e3
+        except MeasureError as reason:
+            print(f"note: {name} not printed, {reason}", file=sys.stderr)
 
     # output noise from the loop block's noise currents
     noise_out = read_wrdata(os.path.join(folder, "loop_noise_out.dat"))
@@ -222,8 +227,7 @@ def main(argv):
         "cancellation_ratio_pct": 100 * abs(ratio[at_1mhz]),
         "cancellation_phase_deg": float(np.degrees(np.angle(ratio[at_1mhz]))),
         "injector_gain_error_pct": 100 * abs(block["gain"][at_1mhz] - 1),
-        "filter_corner_khz": filter_corner / 1e3,
-        "coupling_corner_khz": coupling_corner / 1e3,
+        **corners,
         "psrr_1mhz_mismatch_min_db": min(sample_rejection),
         "cancellation_ratio_sigma_pct": 100 * np.std(np.abs(sample_ratio), ddof=1),
         "output_error_mean_pct": error_mean,
