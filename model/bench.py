@@ -158,10 +158,10 @@ def main(argv):
     gate = vector(line, "g_ripple", line_path)
     filtered = vector(line, "gf_ripple", line_path)
     corners = {}
-    for name, response, rising in (("filter_corner_khz", filtered / gate, False),
-                                   ("coupling_corner_khz", block["gain"], True)):
+    for name, response, reference in (("filter_corner_khz", filtered / gate, frequency[0]),
+                                      ("coupling_corner_khz", block["gain"], 1e6)):
         try:
-            corners[name] = psrr.corner_frequency(frequency, response, rising=rising) / 1e3
+            corners[name] = psrr.corner_frequency(frequency, response, reference) / 1e3
         except MeasureError as reason:
             print(f"note: {name} not printed, {reason}", file=sys.stderr)
 

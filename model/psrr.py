@@ -52,18 +52,20 @@ def at_frequency(frequency, values, target):
     return np.interp(np.log10(target), np.log10(frequency), np.asarray(values))
 
 
-def corner_frequency(frequency, magnitude, rising=True):
-    """Frequency at which |H| crosses 1/sqrt(2) of its value at the top (rising, a high-pass)
-    or at the bottom (falling, a low-pass) of the sweep."""
-    magnitude = np.abs(np.asarray(magnitude))
-    reference = magnitude[-1] if rising else magnitude[0]
-    level = reference / np.sqrt(2)
-    above = magnitude >= level
-    crossings = np.nonzero(above[1:] != above[:-1])[0]
-    if len(crossings) == 0:
-        raise MeasureError("no corner inside the sweep")
-    index = crossings[0]
-    low, high = magnitude[index], magnitude[index + 1]
-    share = (level - low) / (high - low)
-    exponent = np.log10(frequency[index]) + share * np.log10(frequency[index + 1] / frequency[index])
-    return 10 ** exponent
+def corner_frequency(frequency, response, reference):
+    """Frequency nearest below reference (a high-pass) or above it (a low-pass) at which |H| falls
+    to 1/sqrt(2) of |H(reference)|; reference is the sweep's first or last point for a low-pass
+    or a high-pass read from the top, or any point of the pass band."""
+    frequency = np.asarray(frequency)
+    magnitude = np.abs(np.asarray(response))
+    start = int(np.argmin(np.abs(np.log(frequency / reference))))
+    level = magnitude[start] / np.sqrt(2)
+    rising = start > 0 and magnitude[0] < level
+    steps = range(start, 0, -1) if rising else range(start, len(frequency) - 1)
+    for index in steps:
+        neighbour = index - 1 if rising else index + 1
+        if magnitude[neighbour] < level:
+            share = (magnitude[index] - level) / (magnitude[index] - magnitude[neighbour])
+            exponent = np.log10(frequency[index]) + share * np.log10(frequency[neighbour] / frequency[index])
+            return 10 ** exponent
+    raise MeasureError("no corner inside the sweep")

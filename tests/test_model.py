@@ -43,15 +43,22 @@ def test_rejection_fails_on_zero():
 def test_corner_of_high_pass_and_low_pass():
     frequency = np.logspace(1, 7, 121)
     high_pass = 1j * frequency / 7e3 / (1 + 1j * frequency / 7e3)
-    assert psrr.corner_frequency(frequency, high_pass, rising=True) == pytest.approx(7e3, rel=0.02)
+    assert psrr.corner_frequency(frequency, high_pass, 1e6) == pytest.approx(7e3, rel=0.02)
     low_pass = 1 / (1 + 1j * frequency / 2e3)
-    assert psrr.corner_frequency(frequency, low_pass, rising=False) == pytest.approx(2e3, rel=0.02)
+    assert psrr.corner_frequency(frequency, low_pass, 10) == pytest.approx(2e3, rel=0.02)
+
+
+def test_corner_ignores_peaking_above_reference():
+    # a high-pass at 9 kHz with a lead that doubles the gain near 10 MHz
+    frequency = np.logspace(1, 7, 121)
+    response = (1j * frequency / 9e3 / (1 + 1j * frequency / 9e3)) * (1 + 1j * frequency / 10e6)
+    assert psrr.corner_frequency(frequency, response, 1e6) == pytest.approx(9e3, rel=0.03)
 
 
 def test_corner_outside_sweep_fails():
     frequency = np.logspace(1, 3, 21)
     with pytest.raises(MeasureError):
-        psrr.corner_frequency(frequency, np.ones(21), rising=True)
+        psrr.corner_frequency(frequency, np.ones(21), 1e3)
 
 
 def test_at_frequency_interpolates_and_bounds():
