@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before design work, by reading and hand calculation only. Each finding below
 names the case that fails, the change made to the plan, and the run that covers it. Rows 13 to 15
-came from a second reading of the plan, and rows 16 to 21 from a review of the schematic at five
-corners. Rows whose
+came from a second reading of the plan, rows 16 to 21 from a review of the schematic at five
+corners, and row 23 from building the behavioural model. Rows whose
 cover is marked pending wait for a part that is not built yet, and every such row is also listed in
 ``signoff/pending``.
 
@@ -36,8 +36,8 @@ cover is marked pending wait for a part that is not built yet, and every such ro
      - serious
      - Residual budgeted as a linear sum, at most 9 % slow and 4 % typical: ratio 3 %, mismatch
        3 %, sense drain within 2 mV, coupling corner 10 kHz, servo and injector phase 1 degree.
-     - ``psrr_1mhz`` and ``psrr_1mhz_mismatch`` rows; the split into terms waits for the model
-       (pending).
+     - ``psrr_1mhz`` and ``psrr_1mhz_mismatch`` rows. The model bench splits the rejection into
+       the loop's own share and the cancellation ratio at every corner (see the datasheet).
    * - 4
      - Cc returned to a PMOS folding node, which follows vin, makes Vout follow vin above the
        loop bandwidth, 3 to 9 dB short at 1 MHz before any cancellation.
@@ -65,8 +65,8 @@ cover is marked pending wait for a part that is not built yet, and every such ro
      - serious
      - The pg synchroniser is held in reset while en is low, the count stops only on a pg seen low
        after en rose, and the subtraction saturates at zero.
-     - Icarus short test of tm low for one and two clocks; ``count`` row (system bench). The
-       self-checking bench is pending.
+     - Icarus short test of tm low for one and two clocks; ``count`` row (system bench);
+       ``logic_bench`` row (sequencer bench, with tm low for one and two clocks between runs).
    * - 8
      - With the planted Cc fault the return ratio flips sign and a wrapped phase reads a large
        margin.
@@ -157,7 +157,8 @@ cover is marked pending wait for a part that is not built yet, and every such ro
        does not bound the settled accuracy.
      - minor
      - No change. The settled accuracy is held by the start-up row and by the model's output error.
-     - ``function`` and ``startup`` rows; the model is pending.
+     - ``function`` and ``startup`` rows; the model bench prints the output error before trim, its
+       mean and its sigma over ten samples, at every corner.
    * - 20
      - Two leaf sheets were typed out by a script, and the injector's ratio units were netlisted
        with mult, so every unit shared one mismatch draw.
@@ -181,3 +182,13 @@ cover is marked pending wait for a part that is not built yet, and every such ro
      - open
      - The change has not yet had a review by readers outside the work.
      - ``step_burst_psrr`` and ``coupling_window`` rows; listed in ``signoff/pending``.
+   * - 23
+     - The power-good comparators' inputs carry vin ripple onto the divider taps and the reference,
+       about 0.9 % of vin on the fb tap at 1 MHz and tt with the loop broken there. The loop's gain
+       from fb is large at 1 MHz, so the comparators move the loop's own rejection. In scratch
+       runs at tt with the injector's output moved off vout, the macro read 35.0 dB at 1 MHz with
+       the comparators and 31.4 dB without them.
+     - minor
+     - No change, since every rejection row is met with the comparators in place. The model's loop
+       block carries the comparators on the divider taps so that it sees the same ripple.
+     - ``psrr_1mhz`` row; ``model_psrr`` row, which holds the model within 3 dB at every corner.

@@ -3,6 +3,8 @@
 import os
 import sys
 
+import numpy as np
+
 
 class MeasureError(Exception):
     pass
@@ -22,3 +24,18 @@ def run(main):
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+def load_columns(path, least_rows=1):
+    # a line of names, then rows of numbers, one column a name, every value finite
+    try:
+        with open(path) as handle:
+            names = handle.readline().split()
+            data = np.loadtxt(handle, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: {error}") from error
+    if len(names) < 2 or data.shape[0] < least_rows or data.shape[1] != len(names):
+        raise MeasureError(f"{path}: expected a header of names and {least_rows} or more rows of its length")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: data is not finite")
+    return names, data

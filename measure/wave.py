@@ -2,20 +2,13 @@
 
 import numpy as np
 
-from measure.common import MeasureError, run, run_path
+from measure.common import MeasureError, load_columns, run, run_path
 
 
 def read_table(path):
-    try:
-        with open(path) as handle:
-            names = handle.readline().split()
-            data = np.loadtxt(handle, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasureError(f"{path}: {error}") from error
-    if len(names) < 2 or data.shape[0] < 2 or data.shape[1] != len(names):
-        raise MeasureError(f"{path}: expected a header of names and two or more rows")
-    if np.any(np.diff(data[:, 0]) < 0) or not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: scale is not rising or data is not finite")
+    names, data = load_columns(path, least_rows=2)
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: scale is not rising")
     return {name: data[:, index] for index, name in enumerate(names)}
 
 

@@ -4,21 +4,14 @@ import os
 
 import numpy as np
 
-from measure.common import MeasureError, run
+from measure.common import MeasureError, load_columns, run
 from model import psrr
 
 LIMIT_DB = 24.0
 
 
 def read_named(path):
-    try:
-        with open(path) as handle:
-            names = handle.readline().split()
-            data = np.loadtxt(handle, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasureError(f"{path}: {error}") from error
-    if data.shape[1] != len(names) or not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: rows do not match the header or are not finite")
+    names, data = load_columns(path)
     return {name: data[:, index] for index, name in enumerate(names)}
 
 

@@ -1,22 +1,12 @@
 import numpy as np
 
-from measure.common import MeasureError
+from measure.common import MeasureError, load_columns
 
 
 def read_wrdata(path):
     # wrdata with wr_singlescale and wr_vecnames: a scale column, then one column for a real
     # vector or two of the same name (real, imaginary) for a complex one
-    try:
-        with open(path) as handle:
-            names = handle.readline().split()
-            data = np.loadtxt(handle, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasureError(f"{path}: {error}") from error
-    if len(names) < 2 or data.shape[0] < 1 or data.shape[1] != len(names):
-        raise MeasureError(f"{path}: expected a header of names and rows of the same length")
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: data is not finite")
-
+    names, data = load_columns(path)
     vectors = {"scale": data[:, 0]}
     index = 1
     while index < len(names):

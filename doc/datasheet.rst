@@ -1,0 +1,537 @@
+moire-rail datasheet
+====================
+
+moire-rail is a 1.5 V, 20 mA low-dropout regulator hard macro in SKY130 with 1.8 V devices. It
+supplies an ADC and a PLL that run in bursts from a switching pre-regulator. A folded-cascode
+error amplifier drives an NMOS common-source stage into the diode PMOS of the pass mirror, so the
+driver current follows the load. Feedforward ripple cancellation carries the supply rejection at
+1 MHz: a sense device, one sixteenth of the pass array, carries the pass array's supply-ripple
+current over 16, and an injector subtracts 16 times that current at the output. A power-good
+window comparator flags the output within 5 %, and a test sequencer measures the wake-up time in
+clocks.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Range
+     - Function
+   * - vin
+     - supply
+     - 1.75 to 1.95 V
+     - input from the pre-regulator
+   * - vss
+     - ground
+     - 0 V
+     -
+   * - vout
+     - output
+     - 1.5 V, 0.1 to 20 mA
+     - regulated output, 100 pF MIM capacitor inside the macro
+   * - vref
+     - input
+     - 0.75 V
+     - reference, characterised with a 10 kohm source and 1 pF at the pin
+   * - ibias
+     - input
+     - 10 uA into the pin
+     - bias, characterised with 1 Mohm and 0.2 pF at the pin
+   * - en
+     - input
+     - vdig logic
+     - high enables
+   * - pg
+     - output
+     - vin logic
+     - high while vout is inside 1.425 to 1.575 V
+
+The sequencer runs on vdig (1.6 to 1.95 V) from a 50 MHz clock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - 50 MHz clock
+   * - rst_n
+     - input
+     - asynchronous reset, active low; every output is 0 in reset
+   * - tm
+     - input
+     - test mode, asynchronous; rising starts a run, falling drops en
+   * - pg
+     - input
+     - power-good from the macro, asynchronous
+   * - en
+     - output
+     - macro enable
+   * - timeout
+     - output
+     - the count reached 255 with pg still low
+   * - scan_out
+     - output
+     - start bit 1, then the count MSB first, one bit a clock
+
+Operating range
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+   * - supply vin
+     - 1.75 to 1.95 V
+   * - temperature
+     - -40 to 125 C
+   * - load
+     - 0.1 to 20 mA
+   * - output capacitor
+     - 100 pF cap_mim_m3_1, inside the macro
+   * - dropout at 20 mA
+     - 200 mV at most (slow corner, 125 C)
+
+Modes
+-----
+
+With en low the enable circuit holds the pass gate and the filtered gate at vin and the amplifier
+output and the bias mirrors at ground, and pg is low. The macro then draws leakage only.
+
+A rising en starts the wake-up. The ripple filter's resistor is bypassed and the amplifier's tail
+is boosted until the first rise of pg, so the cancellation works from the moment pg rises. A later
+drop of pg, for example during an overshoot on a load release, does not bypass the filter again.
+Wake-up from en to vout within 1 % takes at most 3 us at 10 mA.
+
+In regulation the loop holds vout at twice vref. The cancellation removes the pass array's
+output-conductance current from about 10 kHz up.
+
+In test mode the sequencer raises en on the third clock after tm rises, counts clocks until pg rises, and
+shifts the count out on scan_out. It flags a timeout at 255 counts. The count equals the
+power-good delay within one clock.
+
+Performance
+-----------
+
+Each figure gives its source and the run that made it. The corners are tt (1.85 V, 27 C), ss at
+1.75 V at -40 and 125 C (ss_cold, ss_hot) and ff at 1.95 V at -40 and 125 C (ff_cold, ff_hot),
+with resistors and capacitors at their matching extremes. Run A is `signoff run
+signoff/moire_rail.toml` of commit c45bad5, in which the sense slice, the injector and the gate
+driver are simulated from their extracted layouts and every other cell from its schematic
+(extracted core). The typical figure comes first, then the worst with its corner. Where a row is
+judged at several loads or samples, the typical figure is the worst of them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Typical, worst
+     - Source and run
+     - Status
+   * - output error after pg, whole circuit woken by the sequencer
+     - at most 5 %
+     - 3.13 %, 3.40 % (ff_cold)
+     - extracted core, run A
+     - met
+   * - count against the power-good delay
+     - at most 1 clock
+     - 0.82, 0.91 (ss_cold)
+     - extracted core, run A
+     - met
+   * - wake-up, en to vout within 1 %, 10 mA
+     - at most 3 us
+     - 0.95 us, 1.20 us (ss_hot)
+     - extracted core, run A
+     - met
+   * - PSRR at 1 MHz, 10 mA, before trim
+     - at least 24 dB
+     - 37.1 dB, 36.5 dB (ff_cold)
+     - extracted core, run A
+     - met
+   * - PSRR at 1 MHz, 20 mismatch samples at each corner
+     - at least 24 dB
+     - 36.6 dB, 7.5 dB (ff_cold, sample 13)
+     - extracted core, run A
+     - open: the low sample is a false operating point of the wake latch; the other 99 read 36.0
+       to 44.5 dB
+   * - PSRR at 10 kHz, 10 mA
+     - at least 45 dB
+     - 70.4 dB, 63.0 dB (ss_hot)
+     - extracted core, run A
+     - met
+   * - undershoot, 0.1 to 20 mA in 1 us
+     - at most 150 mV
+     - 86 mV, 142 mV (ss_hot)
+     - extracted core, run A
+     - met
+   * - phase margin at 0.1, 1 and 20 mA
+     - at least 50 deg
+     - 55.7 deg, 51.6 deg (ff_cold, 0.1 mA)
+     - extracted core, run A
+     - met
+   * - dropout at 20 mA, ss_hot
+     - at most 200 mV
+     - 175 mV
+     - extracted core, run A
+     - met
+   * - quiescent current, no load, tt
+     - at most 200 uA
+     - 108 uA
+     - extracted core, run A
+     - met
+   * - start-up, vin ramped with en high, error 10 us later
+     - at most 1 %
+     - 0.19 %, 0.65 % (ff_hot)
+     - extracted core, run A
+     - met
+   * - PSRR at 1 MHz, typical (stretch)
+     - at least 34 dB
+     - 37.1 dB
+     - extracted core, run A
+     - met
+   * - output noise, 10 Hz to 100 kHz (stretch)
+     - at most 80 uV
+     - 87.6 uV, 102 uV (ff_hot)
+     - extracted core, run A, an estimate from .noise
+     - missed
+   * - model PSRR at 1 MHz against the transistors
+     - at most 3 dB
+     - 0.12 dB, 0.55 dB (ss_hot)
+     - model against the extracted core, run B
+     - met
+   * - sequencer bench failures
+     - 0
+     - 0
+     - RTL in Icarus, run C
+     - met
+   * - outputs unknown after reset
+     - 0
+     - 0
+     - RTL in Icarus, run C
+     - met
+   * - setup slack, slow and fast, 5 % derate
+     - at least 0 ns
+     - 13.57 ns (slow)
+     - routed sequencer, run D
+     - met
+   * - hold slack, slow and fast, 5 % derate
+     - at least 0 ns
+     - 0.155 ns (fast)
+     - routed sequencer, run D
+     - met
+   * - routing and antenna violations
+     - 0
+     - 0
+     - routed sequencer, run D
+     - met
+
+Run B is `make yield` at commit 49d0f95, which runs the model bench at each corner. Run C is
+`signoff sim signoff/moire_rail.toml sequencer` at commit fe8fc49, and run D `signoff sim
+signoff/moire_rail.toml flow` at commit 54cbeed.
+
+The project adds rows of its own from the design review. All come from run A, extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Typical, worst
+     - Status
+   * - burst PSRR, 3 to 8 us after en
+     - at least 24 dB
+     - 29.5 dB, 15.3 dB (ss_hot)
+     - open
+   * - PSRR after a 0.1 to 10 mA step with pg high
+     - at least 24 dB
+     - 39.1 dB, 32.2 dB (ss_hot)
+     - met
+   * - overshoot, 20 to 0.1 mA in 1 us
+     - at most 150 mV
+     - 76 mV, 110 mV (ff_hot)
+     - met
+   * - load-step edges during which pg falls
+     - none
+     - 0
+     - met
+   * - phase margin at the driver input
+     - at least 50 deg
+     - 37.7 deg (1 mA), 22.3 deg (ff_cold, 20 mA)
+     - open
+   * - lowest PSRR, 100 Hz to 100 MHz, at 0.1, 10 and 20 mA
+     - at least 0 dB
+     - -2.5 dB, -5.0 dB (ff_cold, 20 mA)
+     - open
+   * - ripple at the Cc node at 1 MHz
+     - at most 1 %
+     - 2.27 %, 3.65 % (ss_hot)
+     - open
+   * - sense drain ripple at 1 MHz
+     - at most 1 %
+     - 0.33 %, 0.98 % (ss_hot)
+     - met
+   * - sense drain servo phase margin
+     - at least 50 deg
+     - 69.0 deg
+     - met
+   * - Cc path phase at 10 MHz
+     - at least 90 deg
+     - 139 deg, 134 deg (ss_hot)
+     - met
+   * - filter offset, gf against g, 0.1 and 10 mA
+     - at most 1 mV
+     - 0.02 mV, 0.14 mV (ff_cold)
+     - met
+   * - coupling filter tracking window
+     - at least 70 mV
+     - 101 mV, 90 mV (ss_cold)
+     - met
+   * - model PSRR at 1 MHz
+     - at least 24 dB
+     - 37.2 dB, 36.5 dB (ff_cold)
+     - met (model, run B)
+
+The sense-drain and servo rows were taken with `signoff sim` at each corner on commit 17fefb7,
+after their bench's gate integrator was clamped. Every open row is listed in `signoff/pending`
+with its reason and attempts.
+
+Behavioural model
+-----------------
+
+The model (`model/`) predicts the supply rejection from a loop block and the output capacitor,
+both simulated at the corner that signoff sets. The loop block holds the amplifier, the driver,
+the pass array, the ripple filter, the sense slice, the injector, the divider with the power-good
+comparators on its taps, and the estimated wire loads of the top cell. Its output is held at ac
+through 1 F, and so is the injector's output, apart from it. With vin driven, the current into the
+held output is the line admittance Y_line, and with vout driven it is the output admittance Y_out
+with the loop closed. The sense current and the injector's current are read at both excitations.
+The rejection then follows from the Norton sum at vout:
+
+    v_out / v_in = (Y_line - 16 H_inj y_s,line) / (Y_out + Y_cap + 16 H_inj y_s,out)
+
+where y_s is the sense current per volt and H_inj the injector's current over 16 times the sense
+current. The loop gain is the feedback's share of the output admittance, T = (Y_out - Y_open) /
+(Y_open + Y_cap), with Y_open read with the divider's tap cut from the amplifier. The cancellation
+ratio is the injected current over the pass array's output-conductance current, 16 H_inj y_s /
+g_ds, which is 1 when the injector removes exactly that current. Ten mismatch samples of the loop
+block (seeds 1 to 10) give the spread of the ratio and of the output error before trim. The noise
+is the loop block's short-circuit noise current at vout and at the injector's output, added as
+powers, over the closed-loop admittance at vout, integrated from 10 Hz to 100 kHz.
+
+The power-good comparators are part of the loop block because they move the loop's own rejection.
+Their inputs carry vin ripple onto the divider taps and the reference, about 0.9 % of vin on the fb
+tap at 1 MHz and tt with the loop broken there, and the loop's gain from fb is large at 1 MHz. In
+scratch runs at tt with the injector's output moved off vout, the macro read 35.0 dB at 1 MHz with
+the comparators and 31.4 dB without them.
+
+The model's figures at each corner come from run B. The noise bench's figures for comparison come
+from run A.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - PSRR at 1 MHz, model
+     - 37.19 dB
+     - 38.27 dB
+     - 44.15 dB
+     - 36.53 dB
+     - 37.99 dB
+   * - PSRR at 1 MHz, transistors (same run)
+     - 37.07 dB
+     - 38.14 dB
+     - 43.60 dB
+     - 36.47 dB
+     - 37.82 dB
+   * - difference (row model_psrr, at most 3 dB)
+     - 0.12 dB
+     - 0.12 dB
+     - 0.55 dB
+     - 0.06 dB
+     - 0.18 dB
+   * - PSRR at 1 MHz, loop alone
+     - 34.7 dB
+     - 30.3 dB
+     - 19.0 dB
+     - 38.6 dB
+     - 32.7 dB
+   * - PSRR at 10 kHz, model
+     - 70.4 dB
+     - 63.4 dB
+     - 63.0 dB
+     - 70.5 dB
+     - 70.2 dB
+   * - loop gain at 10 kHz
+     - 47.6 dB
+     - 47.0 dB
+     - 43.7 dB
+     - 50.2 dB
+     - 47.6 dB
+   * - loop gain at 1 MHz
+     - 6.9 dB
+     - 6.4 dB
+     - 2.9 dB
+     - 9.6 dB
+     - 7.0 dB
+   * - pass array gm and gds at 10 mA
+     - 64.2, 11.5 mS
+     - 65.8, 16.3 mS
+     - 43.7, 23.6 mS
+     - 76.0, 15.1 mS
+     - 54.0, 11.1 mS
+   * - output capacitor
+     - 100.0 pF
+     - 112.2 pF
+     - 112.2 pF
+     - 88.4 pF
+     - 88.4 pF
+   * - cancellation ratio at 1 MHz, and its phase
+     - 99.3 %, -0.4 deg
+     - 95.8 %, -0.2 deg
+     - 94.3 %, -0.8 deg
+     - 99.5 %, -0.6 deg
+     - 98.4 %, -1.1 deg
+   * - cancellation ratio, sigma of ten samples
+     - 2.8 %
+     - 3.8 %
+     - 2.9 %
+     - 3.2 %
+     - 2.2 %
+   * - injector gain error at 1 MHz
+     - 1.4 %
+     - 1.1 %
+     - 1.2 %
+     - 1.7 %
+     - 3.1 %
+   * - filter corner, gf against g
+     - 0.99 kHz
+     - 0.91 kHz
+     - 0.85 kHz
+     - 1.32 kHz
+     - 0.81 kHz
+   * - coupling corner of the injector
+     - 7.4 kHz
+     - 6.6 kHz
+     - 6.3 kHz
+     - 8.5 kHz
+     - 8.1 kHz
+   * - PSRR at 1 MHz, lowest of ten samples
+     - 36.5 dB
+     - 37.2 dB
+     - 41.7 dB
+     - 35.8 dB
+     - 37.1 dB
+   * - output error before trim, mean and sigma
+     - 0.02 %, 0.63 %
+     - 0.03 %, 0.60 %
+     - 0.02 %, 0.65 %
+     - 0.01 %, 0.62 %
+     - 0.02 %, 0.66 %
+   * - output noise, 10 Hz to 100 kHz, model
+     - 92.0 uV
+     - 75.5 uV
+     - 104.7 uV
+     - 85.3 uV
+     - 108.3 uV
+   * - output noise, noise bench (run A)
+     - 87.6 uV
+     - 72.2 uV
+     - 100.4 uV
+     - 80.4 uV
+     - 102.4 uV
+
+The model's noise reads 4 to 6 % above the noise bench at every corner. The long mismatch yield of
+the cancellation, 10,000 draws a corner on the model, is in the yield record (`doc/yield.rst`).
+
+The loop alone (the cancellation removed from the sum) gives 19.0 to 38.6 dB at 1 MHz. At ff_cold
+it gives more than the whole circuit, because the pass array is in saturation there and the loop
+already opposes part of the conductance current that the injector removes.
+
+Area
+----
+
+`signoff run signoff/moire_rail_core.toml` of commit 17fefb7 reports the area of each drawn cell
+from its layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area
+   * - sense_slice
+     - 310 um2
+   * - injector
+     - 6516 um2
+   * - gate_driver
+     - 212 um2
+
+The whole macro is not drawn. Its area is estimated at about 0.15 mm2 from the sizes of its large
+parts, with devices on the kit's minimum pitch and 25 % added for wiring and guard rings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Basis
+     - Estimate
+   * - output capacitor, 100 pF
+     - 55 cap_mim_m3_1 units of 30 by 30 um on a 32 um pitch
+     - 56,300 um2
+   * - coupling filter
+     - eight res_high_po_0p35 of 2688 um at a 1 um pitch, and the 33 pF gate capacitor (W 200 um,
+       L 19 um)
+     - 26,000 um2
+   * - gate filter
+     - four res_high_po_0p35 of 3500 um at a 1 um pitch, and 10 pF of MIM in eight units of 25 by
+       25 um
+     - 19,800 um2
+   * - injector, sense slice and gate driver
+     - drawn, from the table above
+     - 7,000 um2
+   * - amplifier capacitors
+     - Cc (40 by 40 um) and three smaller MIM units
+     - 5,000 um2
+   * - pass array
+     - fifteen slices of W 48 um, taken at the share of the sense slice's drawn area that one
+       slice of its three devices fills, with a guard ring
+     - 1,400 um2
+   * - other blocks
+     - bias, amplifier, comparators, enable, divider and bleeder transistors
+     - 5,000 um2
+   * - total with 25 % for wiring
+     -
+     - 150,000 um2
+
+Plots
+-----
+
+The plots are drawn by `plots/plot.py` (`make plots`) from the benches' own run folders. The
+supply rejection, load step and wake-up runs are `signoff sim` runs of commit 49d0f95 at the
+corners named, with the drawn core extracted, and the model's curves come from run B of the same
+commit.
+
+.. image:: plots/psrr.png
+
+.. image:: plots/load_step.png
+
+.. image:: plots/wake.png
+
+The drawn cells, from `make layout-plots`:
+
+.. image:: layout/sense_slice.png
+
+.. image:: layout/injector.png
+
+.. image:: layout/gate_driver.png

@@ -63,7 +63,10 @@ its schematic. The sense-drain and servo rows of that column come from `signoff 
 on commit 17fefb7, after their bench's gate integrator was clamped. Each cell gives the typical
 figure, then the worst over corners with its corner. Where a row is judged at several loads or
 samples, the typical figure is the worst of them. Open rows are listed with their reasons in
-`signoff/pending`. No figure yet comes from the model.
+`signoff/pending`. The model rows come from `make yield` of commit 49d0f95, which runs the model
+bench at each corner against the same netlists, and the sequencer's rows from `signoff sim` of its
+two command benches (commits fe8fc49 and 54cbeed). `doc/datasheet.rst` gives every figure with its
+source and run.
 
 | row | limit | schematic | drawn core extracted | status |
 |---|---|---|---|---|
@@ -78,8 +81,10 @@ samples, the typical figure is the worst of them. Open rows are listed with thei
 | dropout at 20 mA, ss_hot only | at most 200 mV | 174 mV | 175 mV | met |
 | quiescent current, no load, tt only | at most 200 uA | 108 uA | 108 uA | met |
 | start-up, Vin ramp with en high, error 10 us later | at most 1 % | 0.19 %, 0.65 % (ff_hot) | 0.19 %, 0.65 % (ff_hot) | met |
-| model PSRR against the transistors | at most 3 dB | | | open, no model |
-| sequencer bench, reset test, setup, hold, routing | 0 failures, no negative slack | | | open, not built |
+| model PSRR against the transistors | at most 3 dB | | 0.12 dB, 0.55 dB (ss_hot) | met |
+| sequencer bench failures, outputs unknown after reset | 0 | 0, 0 (RTL) | | met |
+| sequencer setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 13.57 ns, 0.155 ns (routed) | | met |
+| sequencer routing and antenna violations | 0 | 0 (routed) | | met |
 | stretch: PSRR at 1 MHz, typical, extracted | at least 34 dB | 37.5 dB | 37.1 dB | met |
 | stretch: output noise, 10 Hz to 100 kHz, .noise estimate | at most 80 uV | 87.6 uV, 102 uV (ff_hot) | 87.6 uV, 102 uV (ff_hot) | missed |
 | burst PSRR, 3 to 8 us after en | at least 24 dB | 27.4 dB, 16.3 dB (ss_hot) | 29.5 dB, 15.3 dB (ss_hot) | open |
@@ -94,9 +99,11 @@ samples, the typical figure is the worst of them. Open rows are listed with thei
 | Cc path phase at 10 MHz | at least 90 deg | 139 deg, 135 deg (ss_hot) | 139 deg, 134 deg (ss_hot) | met |
 | filter offset, gf against g, 0.1 and 10 mA | at most 1 mV | 0.02 mV, 0.12 mV (ss_hot) | 0.02 mV, 0.14 mV (ff_cold) | met |
 | coupling filter tracking window | at least 70 mV | 101 mV, 90 mV (ss_cold) | 101 mV, 90 mV (ss_cold) | met |
+| model PSRR at 1 MHz, 10 mA | at least 24 dB | | 37.2 dB, 36.5 dB (ff_cold) | met |
 
 The rows above the stretch rows are the specification's, and the rest are the project's own,
-from the design review. The one low mismatch sample at ff_cold is a false operating point of the
+from the design review. The model row on its own 1 MHz rejection lets a fault in a block move a
+figure of the model. The one low mismatch sample at ff_cold is a false operating point of the
 wake latch, found by gmin stepping with the drawn core in; the same sample woken from en in a
 transient regulates normally (see the design failure notes). The noise is set by the error
 amplifier's output mirror, whose sources are now degenerated; the ripple cancellation block adds
@@ -133,8 +140,9 @@ cells from their extracted layouts. `signoff/moire_rail_core.toml` judges the dr
 
 ## Use
 
-The tools are ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog and signoff with the sky130A
-kit under `$PDK_ROOT`, and Python 3 with the packages in `requirements.txt`.
+The tools are ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, the OpenROAD flow scripts
+(under `$FLOW_HOME`) and signoff with the sky130A kit under `$PDK_ROOT`, and Python 3 with the
+packages in `requirements.txt`.
 
 The main job wakes the whole macro with the sequencer at the typical corner and prints the output
 error, the count against the power-good delay, the wake-up time and the rejection at 1 MHz:
@@ -149,6 +157,15 @@ layouts, runs `signoff run` on both configurations and then the project's own te
 The crossings run, outside CI, runs each block's shortest bench once at the corners that the
 sign-off skips (`make crossings`); its results are in `doc/crossings.rst`.
 
+Other targets:
+
+| target | runs |
+|---|---|
+| `make yield` | the model bench at each corner, then 10,000 seeded draws of the cancellation ratio on the model; results in `doc/yield.rst` |
+| `make plots` | the datasheet's plots from a sign-off run folder (`PLOT_RUNS`, `PLOT_COMMIT`) into `doc/plots` |
+| `make sequencer-bench` | the sequencer's self-checking bench and its reset test in Icarus |
+| `make flow` | the sequencer through the stock OpenROAD flow for sky130hd, timed at its slow and fast corners |
+
 ## Repository
 
 | folder | contents |
@@ -157,8 +174,11 @@ sign-off skips (`make crossings`); its results are in `doc/crossings.rst`.
 | layout | one Magic Tcl script for each drawn cell; `make layout` writes build/layout, `make layout-plots` the pictures in doc/layout |
 | spice | the top cell |
 | rtl | the sequencer and its d_cosim wrapper |
-| benches | ngspice decks, one a bench; benches/blocks holds block benches, benches/core the drawn core's |
+| benches | ngspice decks, one a bench; benches/blocks holds block benches, benches/core the drawn core's, benches/sequencer the sequencer's Icarus benches |
 | measure | figures computed from bench waveforms, with tests in tests |
+| model | the behavioural model: its block decks, the model bench and the cancellation yield |
+| flow | the sequencer's OpenROAD configuration, constraints and run script |
+| plots | the script behind the datasheet's plots |
 | signoff | the two configurations (the macro, and the drawn core alone), the locked limits and the pending list |
 | crossings | corners that the sign-off skips, and the script behind `make crossings` |
-| doc | design review table, design failure notes, the crossings run and the layout pictures |
+| doc | datasheet, design review table, design failure notes, the crossings run, the yield run, the plots and the layout pictures |
