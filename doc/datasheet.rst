@@ -62,7 +62,8 @@ The sequencer runs on vdig (1.6 to 1.95 V) from a 50 MHz clock.
      - 50 MHz clock
    * - rst_n
      - input
-     - asynchronous reset, active low; every output is 0 in reset
+     - asynchronous reset, active low; every output is 0 in reset, and the release takes effect
+       on the second clock after rst_n rises
    * - tm
      - input
      - test mode, asynchronous; rising starts a run, falling drops en
@@ -232,8 +233,8 @@ judged at several loads or samples, the typical figure is the worst of them.
      - routed sequencer, run D
      - met
 
-Run B is `make yield` at commit 49d0f95, which runs the model bench at each corner. Run C is
-`signoff sim signoff/moire_rail.toml sequencer` at commit fe8fc49, and run D `signoff sim
+Run B is ``make yield`` at commit 7c2dbba, which runs the model bench at each corner. Run C is
+``signoff sim signoff/moire_rail.toml sequencer`` at commit fe8fc49, and run D `signoff sim
 signoff/moire_rail.toml flow` at commit 54cbeed.
 
 The project adds rows of its own from the design review. All come from run A, extracted core.
@@ -298,21 +299,21 @@ The project adds rows of its own from the design review. All come from run A, ex
      - 37.2 dB, 36.5 dB (ff_cold)
      - met (model, run B)
 
-The sense-drain and servo rows were taken with `signoff sim` at each corner on commit 17fefb7,
-after their bench's gate integrator was clamped. Every open row is listed in `signoff/pending`
+The sense-drain and servo rows were taken with ``signoff sim`` at each corner on commit 17fefb7,
+after their bench's gate integrator was clamped. Every open row is listed in ``signoff/pending``
 with its reason and attempts.
 
 Behavioural model
 -----------------
 
-The model (`model/`) predicts the supply rejection from a loop block and the output capacitor,
+The model (``model/``) predicts the supply rejection from a loop block and the output capacitor,
 both simulated at the corner that signoff sets. The loop block holds the amplifier, the driver,
 the pass array, the ripple filter, the sense slice, the injector, the divider with the power-good
 comparators on its taps, and the estimated wire loads of the top cell. Its output is held at ac
 through 1 F, and so is the injector's output, apart from it. With vin driven, the current into the
 held output is the line admittance Y_line, and with vout driven it is the output admittance Y_out
 with the loop closed. The sense current and the injector's current are read at both excitations.
-The rejection then follows from the Norton sum at vout:
+The rejection then follows from the Norton sum at vout::
 
     v_out / v_in = (Y_line - 16 H_inj y_s,line) / (Y_out + Y_cap + 16 H_inj y_s,out)
 
@@ -453,7 +454,7 @@ from run A.
      - 102.4 uV
 
 The model's noise reads 4 to 6 % above the noise bench at every corner. The long mismatch yield of
-the cancellation, 10,000 draws a corner on the model, is in the yield record (`doc/yield.rst`).
+the cancellation, 10,000 draws a corner on the model, is in the yield record (``doc/yield.rst``).
 
 The loop alone (the cancellation removed from the sum) gives 19.0 to 38.6 dB at 1 MHz. At ff_cold
 it gives more than the whole circuit, because the pass array is in saturation there and the loop
@@ -462,7 +463,7 @@ already opposes part of the conductance current that the injector removes.
 Area
 ----
 
-`signoff run signoff/moire_rail_core.toml` of commit 17fefb7 reports the area of each drawn cell
+``signoff run signoff/moire_rail_core.toml`` of commit 17fefb7 reports the area of each drawn cell
 from its layout.
 
 .. list-table::
@@ -517,8 +518,8 @@ parts, with devices on the kit's minimum pitch and 25 % added for wiring and gua
 Plots
 -----
 
-The plots are drawn by `plots/plot.py` (`make plots`) from the benches' own run folders. The
-supply rejection, load step and wake-up runs are `signoff sim` runs of commit 49d0f95 at the
+The plots are drawn by ``plots/plot.py`` (``make plots``) from the benches' own run folders. The
+supply rejection, load step and wake-up runs are ``signoff sim`` runs of commit 7c2dbba at the
 corners named, with the drawn core extracted, and the model's curves come from run B of the same
 commit.
 
@@ -528,7 +529,7 @@ commit.
 
 .. image:: plots/wake.png
 
-The drawn cells, from `make layout-plots`:
+The drawn cells, from ``make layout-plots``:
 
 .. image:: layout/sense_slice.png
 

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work, by reading and hand calculation only. Each finding below
 names the case that fails, the change made to the plan, and the run that covers it. Rows 13 to 15
 came from a second reading of the plan, rows 16 to 21 from a review of the schematic at five
-corners, and row 23 from building the behavioural model. Rows whose
+corners, and rows 23 and 24 from building the behavioural model and the sequencer's flow. Rows whose
 cover is marked pending wait for a part that is not built yet, and every such row is also listed in
 ``signoff/pending``.
 
@@ -192,3 +192,12 @@ cover is marked pending wait for a part that is not built yet, and every such ro
      - No change, since every rejection row is met with the comparators in place. The model's loop
        block carries the comparators on the divider taps so that it sees the same ripple.
      - ``psrr_1mhz`` row; ``model_psrr`` row, which holds the model within 3 dB at every corner.
+   * - 24
+     - rst_n reached every register's reset directly. A release that is not timed to the clock can
+       fall inside the recovery window, so that the tm synchroniser leaves reset a clock before en.
+     - minor
+     - A two-register reset synchroniser asserts the internal reset with rst_n and releases it on
+       the second clock after rst_n rises.
+     - ``logic_bench`` row (the sequencer bench releases rst_n at random phases, a quarter of them
+       within 50 ps of a clock edge); ``logic_setup`` and ``logic_hold`` rows, which time the
+       synchroniser's recovery and removal.

@@ -484,3 +484,22 @@ into ffrc and 3.25 % after, against 3 %. With the gate of the coupling window's 
 (pfet_01v8_lvt, W 8 um, L 1 um) moved off z it reads 2.47 %, so its gate capacitance on z is the
 cause. Halving that device's width gave 2.96 %, which was not kept, because the window's spread
 over mismatch was not run again at that size. The row stays open.
+
+Model with the loop broken at the feedback input
+------------------------------------------------
+The first cut of the model broke the loop at fb with 1 Gohm and 1 F, and composed the line
+admittance, the open-loop output admittance and the transconductance from fb into the rejection.
+At tt it read 40.8 dB at 1 MHz against 37.1 dB for the macro, and 34.8 dB against 26.0 dB at 3 MHz.
+The break cut two paths that the loop's large gain from fb makes count. The amplifier's input
+loads the divider's tap, and the power-good comparators carry vin ripple onto the taps and the
+reference. The loop block now keeps the feedback and the comparators in place and holds only vout
+and the injector's output at ac. It then agrees with the macro within 0.6 dB at every corner. The
+open-loop output admittance is still read, with the tap cut, for the loop gain alone.
+
+Sequencer reset released on any phase of the clock
+--------------------------------------------------
+rst_n went straight to the reset of every register. A release from a source that is not timed to
+the clock can fall inside a register's recovery window, so some registers leave reset a clock
+before the others, for example the tm synchroniser before en. A two-register synchroniser now
+asserts the internal reset with rst_n and releases it on the second clock after rst_n rises. The
+sequencer bench's reference model releases two clocks late too.

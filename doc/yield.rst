@@ -11,7 +11,7 @@ corner's nominal line and output admittances. A draw passes at 24 dB or more. Th
 of the loop (amplifier, driver, pass array) stays at its nominal value in the draws, and the fit
 rests on ten samples only, so the tails below are an extrapolation of that fit.
 
-The run is `make yield` at commit 49d0f95 (seed 1, 10,000 draws a corner). The model bench ran
+The run is ``make yield`` at commit 7c2dbba (seed 1, 10,000 draws a corner). The model bench ran
 from the schematic with the drawn core extracted.
 
 .. list-table::

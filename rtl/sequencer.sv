@@ -8,6 +8,8 @@ module sequencer (
     output logic scan_out
 );
 
+    logic [1:0] reset_sync;
+    logic       reset_n;
     logic       tm_meta, tm_sync;
     logic       pg_meta, pg_sync;
     logic [1:0] pg_filled;
@@ -18,6 +20,18 @@ module sequencer (
     logic [3:0] frame_left;
     logic       start, pg_rose, count_full, stop;
 
+    // reset release synchroniser
+    // rst_n clears every register at once, and its release reaches them on the
+    // second clock after it, so that no register leaves reset near a clock edge.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            reset_sync <= 2'b00;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign reset_n = reset_sync[1];
+
     always_comb begin
         start      = tm_sync && !en;
         pg_rose    = pg_low_seen && pg_sync;
@@ -26,8 +40,8 @@ module sequencer (
     end
 
     // tm synchroniser and enable
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             tm_meta <= 1'b0;
             tm_sync <= 1'b0;
             en      <= 1'b0;
@@ -41,8 +55,8 @@ module sequencer (
     // pg synchroniser, cleared while en is low
     // pg_filled marks the samples taken since en rose. Only those can arm
     // the stop, so a pg left high by the previous run never ends a count.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             pg_meta     <= 1'b0;
             pg_sync     <= 1'b0;
             pg_filled   <= 2'b00;
@@ -63,8 +77,8 @@ module sequencer (
     // wake-up count
     // The count holds at zero until the synchroniser is full, which takes
     // its two clocks of latency off the result.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             running <= 1'b0;
             count   <= 8'd0;
             timeout <= 1'b0;
@@ -83,8 +97,8 @@ module sequencer (
     end
 
     // scan frame
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             frame      <= 8'd0;
             frame_left <= 4'd0;
             scan_out   <= 1'b0;

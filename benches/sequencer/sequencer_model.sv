@@ -22,6 +22,7 @@ module sequencer_model #(
     localparam int LATENCY = SYNC_STAGES + 1;
 
     bit tm_stages[SYNC_STAGES];
+    bit released_once, released;
     bit counting;
     int elapsed;
     bit pg_samples[$];
@@ -83,17 +84,28 @@ module sequencer_model #(
         tm_stages[0] = tm;
     endtask
 
+    task automatic clear();
+        foreach (tm_stages[stage])
+            tm_stages[stage] = 1'b0;
+        counting = 0;
+        elapsed = 0;
+        pg_samples.delete();
+        frame.delete();
+        en = 0;
+        timeout = 0;
+        scan_out = 0;
+    endtask
+
+    // a release of rst_n takes effect two clocks after it
     always @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            foreach (tm_stages[stage])
-                tm_stages[stage] = 1'b0;
-            counting = 0;
-            elapsed = 0;
-            pg_samples.delete();
-            frame.delete();
-            en = 0;
-            timeout = 0;
-            scan_out = 0;
+            released_once = 0;
+            released = 0;
+            clear();
+        end else if (!released) begin
+            released = released_once;
+            released_once = 1;
+            clear();
         end else begin
             step();
         end

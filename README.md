@@ -63,7 +63,7 @@ its schematic. The sense-drain and servo rows of that column come from `signoff 
 on commit 17fefb7, after their bench's gate integrator was clamped. Each cell gives the typical
 figure, then the worst over corners with its corner. Where a row is judged at several loads or
 samples, the typical figure is the worst of them. Open rows are listed with their reasons in
-`signoff/pending`. The model rows come from `make yield` of commit 49d0f95, which runs the model
+`signoff/pending`. The model rows come from `make yield` of commit 7c2dbba, which runs the model
 bench at each corner against the same netlists, and the sequencer's rows from `signoff sim` of its
 two command benches (commits fe8fc49 and 54cbeed). `doc/datasheet.rst` gives every figure with its
 source and run.
