@@ -122,8 +122,8 @@ Performance
 
 Each figure gives its source and the run that made it. The corners are tt (1.85 V, 27 C), ss at
 1.75 V at -40 and 125 C (ss_cold, ss_hot) and ff at 1.95 V at -40 and 125 C (ff_cold, ff_hot),
-with resistors and capacitors at their matching extremes. Run A is `signoff run
-signoff/moire_rail.toml` of commit c45bad5, in which the sense slice, the injector and the gate
+with resistors and capacitors at their matching extremes. Run A is ``signoff run
+signoff/moire_rail.toml`` of commit c45bad5, in which the sense slice, the injector and the gate
 driver are simulated from their extracted layouts and every other cell from its schematic
 (extracted core). The typical figure comes first, then the worst with its corner. Where a row is
 judged at several loads or samples, the typical figure is the worst of them.
@@ -219,12 +219,12 @@ judged at several loads or samples, the typical figure is the worst of them.
      - met
    * - setup slack, slow and fast, 5 % derate
      - at least 0 ns
-     - 13.57 ns (slow)
+     - 13.92 ns (slow)
      - routed sequencer, run D
      - met
    * - hold slack, slow and fast, 5 % derate
      - at least 0 ns
-     - 0.155 ns (fast)
+     - 0.193 ns (fast)
      - routed sequencer, run D
      - met
    * - routing and antenna violations
@@ -233,9 +233,11 @@ judged at several loads or samples, the typical figure is the worst of them.
      - routed sequencer, run D
      - met
 
-Run B is ``make yield`` at commit 7c2dbba, which runs the model bench at each corner. Run C is
-``signoff sim signoff/moire_rail.toml sequencer`` at commit fe8fc49, and run D `signoff sim
-signoff/moire_rail.toml flow` at commit 54cbeed.
+Run A predates the sequencer's reset synchroniser. The system bench at tt with the RTL of commit
+4b5b8e7 gives the same count (26 clocks against a power-good delay of 26.8) and 3.13 % of output
+error. Run B is ``make yield`` at commit 7c2dbba, which runs the model bench at each corner. Run C is
+``signoff sim signoff/moire_rail.toml sequencer`` at commit 4b5b8e7, and run D ``signoff sim
+signoff/moire_rail.toml flow`` at the same commit.
 
 The project adds rows of its own from the design review. All come from run A, extracted core.
 
@@ -526,6 +528,10 @@ commit.
 .. image:: plots/psrr.png
 
 .. image:: plots/load_step.png
+
+About 1.3 us after the 0.1 to 20 mA ramp ends, vout shows a kick of 11 to 15 mV. A probe of the
+load_step bench at tt places it where the coupling filter's tracking window finally pulls z and f
+together, after z has run about 0.1 V above f since the start of the ramp, and then turns off.
 
 .. image:: plots/wake.png
 

@@ -65,7 +65,7 @@ figure, then the worst over corners with its corner. Where a row is judged at se
 samples, the typical figure is the worst of them. Open rows are listed with their reasons in
 `signoff/pending`. The model rows come from `make yield` of commit 7c2dbba, which runs the model
 bench at each corner against the same netlists, and the sequencer's rows from `signoff sim` of its
-two command benches (commits fe8fc49 and 54cbeed). `doc/datasheet.rst` gives every figure with its
+two command benches at commit 4b5b8e7. `doc/datasheet.rst` gives every figure with its
 source and run.
 
 | row | limit | schematic | drawn core extracted | status |
@@ -83,7 +83,7 @@ source and run.
 | start-up, Vin ramp with en high, error 10 us later | at most 1 % | 0.19 %, 0.65 % (ff_hot) | 0.19 %, 0.65 % (ff_hot) | met |
 | model PSRR against the transistors | at most 3 dB | | 0.12 dB, 0.55 dB (ss_hot) | met |
 | sequencer bench failures, outputs unknown after reset | 0 | 0, 0 (RTL) | | met |
-| sequencer setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 13.57 ns, 0.155 ns (routed) | | met |
+| sequencer setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 13.92 ns, 0.193 ns (routed) | | met |
 | sequencer routing and antenna violations | 0 | 0 (routed) | | met |
 | stretch: PSRR at 1 MHz, typical, extracted | at least 34 dB | 37.5 dB | 37.1 dB | met |
 | stretch: output noise, 10 Hz to 100 kHz, .noise estimate | at most 80 uV | 87.6 uV, 102 uV (ff_hot) | 87.6 uV, 102 uV (ff_hot) | missed |
