@@ -455,7 +455,11 @@ from run A.
      - 80.4 uV
      - 102.4 uV
 
-The model's noise reads 4 to 6 % above the noise bench at every corner. The long mismatch yield of
+With the planted fault that returns the gate filter's capacitor to vss, the model reads 13.0 to
+17.5 dB at 1 MHz over the corners and the macro's own run in the same bench 13.0 to 17.4 dB, so the
+model follows a fault in the ripple filter (``signoff sim`` of the model bench at each corner on a
+copy of commit 4b5b8e7 with the patch applied). The model's noise reads 4 to 6 % above the noise
+bench at every corner. The long mismatch yield of
 the cancellation, 10,000 draws a corner on the model, is in the yield record (``doc/yield.rst``).
 
 The loop alone (the cancellation removed from the sum) gives 19.0 to 38.6 dB at 1 MHz. At ff_cold
