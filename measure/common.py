@@ -39,3 +39,20 @@ def load_columns(path, least_rows=1):
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: data is not finite")
     return names, data
+
+
+def read_vectors(path, least_rows=1):
+    # wrdata with wr_singlescale and wr_vecnames: a scale column, then one column for a real
+    # vector or two of the same name (real, imaginary) for a complex one
+    names, data = load_columns(path, least_rows)
+    vectors = {"scale": data[:, 0]}
+    index = 1
+    while index < len(names):
+        name = names[index]
+        if index + 1 < len(names) and names[index + 1] == name:
+            vectors[name] = data[:, index] + 1j * data[:, index + 1]
+            index += 2
+        else:
+            vectors[name] = data[:, index]
+            index += 1
+    return vectors

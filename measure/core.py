@@ -3,36 +3,15 @@
 import argparse
 import math
 
-from measure.common import MeasureError, run, run_path
+from measure.common import MeasureError, read_vectors, run, run_path
 
 
 def read_point(path):
-    # wrdata with wr_singlescale and wr_vecnames: a header, then one row; an ac vector takes
-    # two columns (real, imaginary) under its name twice, an operating point value one
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise MeasureError(f"{path}: {error}") from error
-    if len(lines) != 2 or len(lines[0]) != len(lines[1]) or len(lines[0]) < 2:
-        raise MeasureError(f"{path}: expected a header and one row of equal length")
-    names, row = lines[0][1:], lines[1][1:]
-    try:
-        numbers = [float(value) for value in row]
-    except ValueError as error:
-        raise MeasureError(f"{path}: {error}") from error
-
-    values = {}
-    index = 0
-    while index < len(names):
-        name = names[index]
-        if index + 1 < len(names) and names[index + 1] == name:
-            values[name] = complex(numbers[index], numbers[index + 1])
-            index += 2
-        else:
-            values[name] = numbers[index]
-            index += 1
-    return values
+    # a header and one row, each vector's value at that point
+    vectors = read_vectors(path)
+    if len(vectors["scale"]) != 1:
+        raise MeasureError(f"{path}: expected a header and one row")
+    return {name: values[0] for name, values in vectors.items() if name != "scale"}
 
 
 def ratio_error(numerator, denominator, scale):

@@ -6,9 +6,9 @@ import sys
 
 import numpy as np
 
-from measure.common import MeasureError, run
+from measure.common import MeasureError, read_vectors, run
 from model import error, noise, psrr
-from model.readers import read_wrdata, same_frequencies, vector
+from model.readers import same_frequencies, vector
 
 SAMPLES = 10
 NOISE_BAND = (10.0, 100e3)
@@ -78,7 +78,7 @@ def macro_rejection(folder, root):
 def loop_block(folder):
     def read(name):
         path = os.path.join(folder, name)
-        return path, read_wrdata(path)
+        return path, read_vectors(path)
 
     path_line, line = read("loop_line.dat")
     path_out, out = read("loop_out.dat")
@@ -96,6 +96,7 @@ def loop_block(folder):
         block[name] = float(vector(op, name, path_op)[0])
     block["conductance"] = psrr.K * block["gds_slice"]
     block["gain"] = psrr.injector_gain(block["injected_line"], block["sense_line"])
+    block["line_table"], block["op_table"] = (path_line, line), (path_op, op)
     return block
 
 
@@ -127,11 +128,11 @@ def main(argv):
     block = loop_block(folder)
     frequency = block["frequency"]
     cap_path = os.path.join(folder, "output_cap.dat")
-    cap = read_wrdata(cap_path)
+    cap = read_vectors(cap_path)
     same_frequencies(frequency, cap["scale"], cap_path)
     capacitor = vector(cap, "y_cap", cap_path)
     open_path = os.path.join(folder, "loop_open.dat")
-    opened = read_wrdata(open_path)
+    opened = read_vectors(open_path)
     same_frequencies(frequency, opened["scale"], open_path)
     output_open = vector(opened, "y_open", open_path)
 
@@ -148,13 +149,12 @@ def main(argv):
                header="frequency rejection_db", comments="", fmt="%.6e")
 
     # pass device at its operating point
-    op = read_wrdata(os.path.join(folder, "loop_op.dat"))
-    gm_pass = psrr.K * float(vector(op, "gm_slice", "loop_op.dat")[0])
+    op_path, op = block["op_table"]
+    gm_pass = psrr.K * float(vector(op, "gm_slice", op_path)[0])
     gds_pass = block["conductance"]
 
     # corners of the filter and of the coupling
-    line_path = os.path.join(folder, "loop_line.dat")
-    line = read_wrdata(line_path)
+    line_path, line = block["line_table"]
     gate = vector(line, "g_ripple", line_path)
     filtered = vector(line, "gf_ripple", line_path)
     corners = {}
@@ -166,8 +166,8 @@ def main(argv):
             print(f"note: {name} not printed, {reason}", file=sys.stderr)
 
     # output noise from the loop block's noise currents
-    noise_out = read_wrdata(os.path.join(folder, "loop_noise_out.dat"))
-    noise_inj = read_wrdata(os.path.join(folder, "loop_noise_inj.dat"))
+    noise_out = read_vectors(os.path.join(folder, "loop_noise_out.dat"))
+    noise_inj = read_vectors(os.path.join(folder, "loop_noise_inj.dat"))
     noise_frequency = noise_out["scale"]
     same_frequencies(noise_frequency, noise_inj["scale"], "loop noise")
     count = len(noise_frequency)

@@ -4,7 +4,7 @@ import pytest
 from measure.common import MeasureError
 from model import error, noise, psrr
 from model.cancellation_yield import draw_ratios, rejection_of_ratio
-from model.readers import read_wrdata
+from measure.common import read_vectors
 
 
 def test_line_transfer_without_cancellation():
@@ -102,7 +102,7 @@ def test_sigma_needs_samples():
 def test_wrdata_complex_columns(tmp_path):
     path = tmp_path / "loop_line.dat"
     path.write_text(" frequency y_sc y_sc gain\n 1e6 2e-3 -1e-4 0.5\n 2e6 3e-3 -2e-4 0.6\n")
-    vectors = read_wrdata(str(path))
+    vectors = read_vectors(str(path))
     assert vectors["scale"][1] == 2e6
     assert vectors["y_sc"][0] == complex(2e-3, -1e-4)
     assert vectors["gain"][1] == 0.6
@@ -114,12 +114,12 @@ def test_wrdata_garbled_fails(tmp_path, text):
     path = tmp_path / "bad.dat"
     path.write_text(text)
     with pytest.raises(MeasureError):
-        read_wrdata(str(path))
+        read_vectors(str(path))
 
 
 def test_wrdata_missing_fails(tmp_path):
     with pytest.raises(MeasureError):
-        read_wrdata(str(tmp_path / "none.dat"))
+        read_vectors(str(tmp_path / "none.dat"))
 
 
 def test_yield_draws_follow_samples():
