@@ -489,12 +489,14 @@ Model with the loop broken at the feedback input
 ------------------------------------------------
 The first cut of the model broke the loop at fb with 1 Gohm and 1 F, and composed the line
 admittance, the open-loop output admittance and the transconductance from fb into the rejection.
-At tt it read 40.8 dB at 1 MHz against 37.1 dB for the macro, and 34.8 dB against 26.0 dB at 3 MHz.
+In scratch runs at tt, schematic with the drawn core extracted, it read 40.8 dB at 1 MHz against
+37.1 dB for the macro's psrr bench, and 34.8 dB against 26.0 dB at 3 MHz.
 The break cut two paths that the loop's large gain from fb makes count. The amplifier's input
 loads the divider's tap, and the power-good comparators carry vin ripple onto the taps and the
 reference. The loop block now keeps the feedback and the comparators in place and holds only vout
-and the injector's output at ac. It then agrees with the macro within 0.6 dB at every corner. The
-open-loop output admittance is still read, with the tap cut, for the loop gain alone.
+and the injector's output at ac. It then agrees with the macro within 0.6 dB at every corner
+(model bench, ``make yield`` at 7c2dbba). The open-loop output admittance is still read, with the
+tap cut, for the loop gain alone.
 
 Sequencer reset released on any phase of the clock
 --------------------------------------------------
