@@ -80,10 +80,9 @@ signoff: all
 test: signoff
 	$(MAKE) check
 
+# single runs at typical that print their figures whether or not a row is met
 demo: all
-	signoff sim $(CONFIG) system --corner tt
-	signoff sim $(CONFIG) wake --corner tt
-	signoff sim $(CONFIG) psrr --corner tt
+	$(PYTHON) -m demo
 
 clean:
 	rm -rf build

@@ -145,7 +145,9 @@ The tools are ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, the OpenR
 packages in `requirements.txt`.
 
 The main job wakes the whole macro with the sequencer at the typical corner and prints the output
-error, the count against the power-good delay, the wake-up time and the rejection at 1 MHz:
+error, the count against the power-good delay, the wake-up time and the rejection at 1 MHz. It
+exits 0 once every figure has been measured, whether or not its row is met, and fails only when a
+run leaves a figure missing. Its single runs at one corner are not a sign-off:
 
     python3 -m pip install -r requirements.txt && make demo
 
@@ -178,6 +180,7 @@ Other targets:
 | measure | figures computed from bench waveforms, with tests in tests |
 | model | the behavioural model: its block decks, the model bench and the cancellation yield |
 | flow | the sequencer's OpenROAD configuration, constraints and run script |
+| demo | the main job, `make demo` |
 | plots | the script behind the datasheet's plots |
 | signoff | the two configurations (the macro, and the drawn core alone), the locked limits and the pending list |
 | crossings | corners that the sign-off skips, and the script behind `make crossings` |
