@@ -75,8 +75,8 @@ cover is marked pending wait for a part that is not built yet, and every such ro
        margin.
      - ``phase_margin`` row; ``tests/test_loop.py``. With Cc planted on the output side the
        feedback-input break still reads 83 to 110 degrees, because the positive loop closes
-       inside that break, so the planted fault is caught by the ``cc_path`` row instead (open,
-       listed in ``signoff/pending``).
+       inside that break, so the planted fault is aimed at the ``cc_path`` row, which catches it
+       at every corner.
    * - 9
      - The load-step rule was stated as a 30 ns lag, which on 100 pF allows far more than 150 mV.
      - minor

@@ -133,6 +133,13 @@ fingers). The bench now compares the drawn diode with the drawn pass slice (rati
 whole array. The macro will see the same few percent between its drawn driver and its schematic
 pass slices until the slices are drawn.
 
+The same difference enters the macro's cancellation ratio. The fifteen schematic pass slices run
+about 4.6 % stronger than the drawn sixteenth inside the sense slice, and the drawn sense device
+matches that drawn slice, so in the macro the sense device carries about 1/16.7 of the pass array's
+ripple current instead of 1/16. The macro's ratio is then about 4 % low from the models alone, an
+error that no cell row sees, since each cell row compares drawn with drawn. It goes away only when
+the whole pass array is drawn.
+
 The same bench also prints the ratio with the output at 1.5 V. There the pass devices run at a
 lower drain voltage than the diode, and at L = 0.15 um the drain-induced barrier lowering leaves
 the diode carrying 17 to 66 % more than 1/48 of the pass current over the corners (41 % at tt,

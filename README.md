@@ -138,6 +138,24 @@ cells from their extracted layouts. `signoff/moire_rail_core.toml` judges the dr
 (DRC, LVS, extraction and one row for each cell), with its corners in the locked
 `signoff/moire_rail_core.limits.toml`.
 
+### Planted faults
+
+Each fault is a patch applied to a copy of the project, and `signoff run` requires the named row to
+fail with it in place.
+
+| fault | patch | caught by |
+|---|---|---|
+| gate filter capacitor returned to vss | `tests/faults/filter_cap_to_ground.patch` | `psrr_1mhz`, and the model's `model_psrr_1mhz` |
+| Cc into the cascode source on the output side | `tests/faults/cc_output_side.patch` | `cc_path` |
+| a sense finger's gate drawn on g | `tests/faults/sense_gate_on_g.patch` | LVS of sense_slice |
+| synchroniser latency not subtracted | `tests/faults/latency_not_subtracted.patch` | `logic_bench` and `count` |
+
+The Cc fault is aimed at `cc_path` and not at `phase_margin`. With Cc on the output side the loop
+broken at the feedback input still reads 83 to 110 degrees (stability bench, tt, ss_cold and ss_hot,
+schematic), because the positive loop through Cc closes inside that break and no break at the
+feedback input can see it. The `cc_path` row reads the polarity of the Cc path at 10 MHz on the
+error amplifier and driver alone.
+
 ## Use
 
 The tools are ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, the OpenROAD flow scripts
