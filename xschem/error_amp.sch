@@ -67,24 +67,24 @@ C {devices/lab_pin.sym} 580 -100 0 0 {name=l30 lab=pbias}
 C {devices/lab_pin.sym} 620 -130 0 0 {name=l31 lab=vin}
 C {devices/lab_pin.sym} 620 -100 0 0 {name=l32 lab=vin}
 T {24 uA more while boosted, keeps the fold ratio of the tail} 650 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 40 0 0 {name=M9 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 40 0 0 {name=M9 L=1 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 70 0 0 {name=l33 lab=f1}
 C {devices/lab_pin.sym} 580 40 0 0 {name=l34 lab=boost_b}
 C {devices/lab_pin.sym} 620 10 0 0 {name=l35 lab=f1_boost}
 C {devices/lab_pin.sym} 620 40 0 0 {name=l36 lab=vin}
-T {boost switch} 650 60 0 0 0.2 0.2 {}
+T {boost switch, 8 um2 so that a half-on trk_b leaves the two folding boosts matched} 650 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -100 0 0 {name=M10 L=2 W=9.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -70 0 0 {name=l37 lab=f2_boost}
 C {devices/lab_pin.sym} 880 -100 0 0 {name=l38 lab=pbias}
 C {devices/lab_pin.sym} 920 -130 0 0 {name=l39 lab=vin}
 C {devices/lab_pin.sym} 920 -100 0 0 {name=l40 lab=vin}
 T {twin of M8} 950 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 40 0 0 {name=M11 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 40 0 0 {name=M11 L=1 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 70 0 0 {name=l41 lab=f2}
 C {devices/lab_pin.sym} 880 40 0 0 {name=l42 lab=boost_b}
 C {devices/lab_pin.sym} 920 10 0 0 {name=l43 lab=f2_boost}
 C {devices/lab_pin.sym} 920 40 0 0 {name=l44 lab=vin}
-T {boost switch} 950 60 0 0 0.2 0.2 {}
+T {twin of M9} 950 60 0 0 0.2 0.2 {}
 T {pmos cascodes} 0 160 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M12 L=0.5 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l45 lab=y}
@@ -158,13 +158,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1200 0 0 {name=C4 model=cap_mim_m3_1 W=32 
 C {devices/lab_pin.sym} 900 1170 0 0 {name=l84 lab=s17}
 C {devices/lab_pin.sym} 900 1230 0 0 {name=l85 lab=vss}
 T {twin of C3} 930 1200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1320 0 0 {name=M18 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1320 0 0 {name=M18 L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1350 0 0 {name=l86 lab=vss}
 C {devices/lab_pin.sym} -20 1320 0 0 {name=l87 lab=boost}
 C {devices/lab_pin.sym} 20 1290 0 0 {name=l88 lab=s16}
 C {devices/lab_pin.sym} 20 1320 0 0 {name=l89 lab=vss}
-T {shorts R2 while boosted, since 20 kohm would cap the mirror below the boosted folding current and hold vout high} 50 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1320 0 0 {name=M19 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {shorts R2 while boosted, since 20 kohm would cap the mirror below the boosted folding current and hold vout high; 8 um2, because a half-on pair of small switches unbalanced the mirror and moved vout out of the pg window} 50 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1320 0 0 {name=M19 L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 1350 0 0 {name=l90 lab=vss}
 C {devices/lab_pin.sym} 280 1320 0 0 {name=l91 lab=boost}
 C {devices/lab_pin.sym} 320 1290 0 0 {name=l92 lab=s17}
