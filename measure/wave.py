@@ -126,7 +126,38 @@ def load_step(path):
     }
 
 
-FIGURES = {"wake": wake, "burst": burst, "step_burst": step_burst, "load_step": load_step}
+def time_outside_window(time, vout, high, low_edge=1.425, high_edge=1.575, resolution=0.05e-9):
+    # both signals interpolated onto a fine grid, so that a pulse between two solver steps still counts
+    grid = np.arange(time[0], time[-1], resolution)
+    level = np.interp(grid, time, vout)
+    flagged = np.interp(grid, time, high.astype(float)) > 0.5
+    outside = (level < low_edge) | (level > high_edge)
+    return np.count_nonzero(flagged & outside) * resolution
+
+
+def en_restart(path):
+    table = read_table(path)
+    time = column(table, "time")
+    enable = column(table, "v(en)")
+    vout = column(table, "v(vout)")
+    power_good = column(table, "v(pg)")
+    supply = column(table, "v(vin)")
+    half = 0.5 * np.max(enable)
+    t_first = crossing(time, enable, half)
+    t_drop = crossing(time, enable, half, rising=False, after=t_first)
+    t_again = crossing(time, enable, half, after=t_drop)
+    if np.min(vout[(time > t_drop) & (time < t_again)]) > 1.425:
+        raise MeasureError("vout never left the window while en was low")
+
+    # pg is driven on vin
+    pg_high = power_good > 0.5 * supply
+    return {
+        "pg_outside_ns": time_outside_window(time, vout, pg_high) * 1e9,
+        "t_rewake_us": settling_time(time, vout, t_again, 0.01, 0.5e-6) * 1e6,
+    }
+
+
+FIGURES = {"wake": wake, "burst": burst, "step_burst": step_burst, "load_step": load_step, "en_restart": en_restart}
 
 
 def main(argv):

@@ -9,7 +9,7 @@ xcore vin vss vout vref ibias en pg fb fb a a moire_rail_core
 
 * bias and enable
 xbias vin vss ibias pbias ncas pcas bias
-xenable vin vss en uv_ok ov_ok g a_driver ibias pbias pg trk trk_b enable
+xenable vin vss en uv_ok ov_ok g a_driver ibias pbias pg trk trk_b en_b enable
 
 * regulation loop
 xamp vin vss vref fb vout a ibias pbias ncas pcas trk trk_b error_amp
@@ -40,8 +40,8 @@ xffrc vin vss vout g gf sx cg so ibias pbias trk trk_b sn z f vb vbc ffrc
 xinjector vin vss vout sn z f vb vbc pbias injector
 
 * power good window
-xuv vin vss uv vref ibias uv_ok pg_comparator
-xov vin vss vref ov ibias ov_ok pg_comparator
+xuv vin vss uv vref ibias uv_ok en_b pg_comparator
+xov vin vss vref ov ibias ov_ok en_b pg_comparator
 
 * output capacitor
 xcout vout vss output_cap

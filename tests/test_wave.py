@@ -157,3 +157,51 @@ def test_load_step_without_settled_time_before_the_fall_fails(tmp_path):
     short = {name: values[keep] for name, values in table.items()}
     with pytest.raises(wave.MeasureError):
         wave.load_step(write_table(tmp_path / "gap.dat", short))
+
+
+def restart_table(tmp_path, power_good=None, tau=0.25e-6):
+    # en high at 0.5 us, low from 3 to 4 us, high again; vout rises with tau from each edge
+    enable = np.where((TIME < 0.5e-6) | ((TIME >= 3e-6) & (TIME < 4e-6)), 0.0, 1.8)
+    vout = np.where(TIME < 0.5e-6, 0.0, 1.5 * (1 - np.exp(-(TIME - 0.5e-6) / 0.25e-6)))
+    vout = np.where(TIME >= 3.01e-6, 0.0, vout)
+    vout = np.where(TIME >= 4e-6, 1.5 * (1 - np.exp(-(TIME - 4e-6) / tau)), vout)
+    if power_good is None:
+        power_good = np.where((vout > 1.44) & (enable > 0.9), 1.85, 0.0)
+    columns = {"time": TIME, "v(en)": enable, "v(vin)": np.full_like(TIME, 1.85), "v(vout)": vout, "v(pg)": power_good}
+    return write_table(tmp_path / "restart.dat", columns)
+
+
+def test_restart_of_a_clean_macro(tmp_path):
+    figures = wave.en_restart(restart_table(tmp_path, tau=0.4e-6))
+    assert figures["pg_outside_ns"] == 0
+    assert figures["t_rewake_us"] == pytest.approx(0.4 * np.log(100), rel=0.01)
+
+
+def test_restart_counts_a_stale_pg(tmp_path):
+    # 35 ns of pg from the second en edge, while vout is still near 0 V
+    stale = (TIME >= 4e-6) & (TIME < 4.035e-6)
+    power_good = np.where(stale, 1.85, 0.0)
+    path = restart_table(tmp_path, power_good)
+    assert wave.en_restart(path)["pg_outside_ns"] == pytest.approx(35, abs=1)
+
+
+def test_restart_counts_pg_above_the_window(tmp_path):
+    table = wave.read_table(restart_table(tmp_path))
+    table["v(vout)"] = np.where((TIME > 8e-6) & (TIME < 8.02e-6), 1.58, table["v(vout)"])
+    table["v(pg)"] = np.full_like(TIME, 1.85)
+    table["v(pg)"][TIME < 8e-6] = 0.0
+    assert wave.en_restart(write_table(tmp_path / "over.dat", table))["pg_outside_ns"] == pytest.approx(20, abs=1)
+
+
+def test_restart_without_a_drop_of_en_fails(tmp_path):
+    table = wave.read_table(restart_table(tmp_path))
+    table["v(en)"] = np.where(TIME < 0.5e-6, 0.0, 1.8)
+    with pytest.raises(MeasureError):
+        wave.en_restart(write_table(tmp_path / "no_drop.dat", table))
+
+
+def test_restart_without_pg_fails(tmp_path):
+    table = wave.read_table(restart_table(tmp_path))
+    del table["v(pg)"]
+    with pytest.raises(MeasureError):
+        wave.en_restart(write_table(tmp_path / "no_pg.dat", table))

@@ -16,6 +16,7 @@ C {devices/iopin.sym} -400 -40 0 0 {name=p10 lab=pbias}
 C {devices/opin.sym} -400 0 0 0 {name=p11 lab=pg}
 C {devices/opin.sym} -400 40 0 0 {name=p12 lab=trk}
 C {devices/opin.sym} -400 80 0 0 {name=p13 lab=trk_b}
+C {devices/opin.sym} -400 120 0 0 {name=p14 lab=en_b}
 T {en buffer on vin} 0 -240 0 0 0.3 0.3 {}
 T {a 1.6 V en high leaves the pmos 0.15 V of vsg, well under its threshold} 0 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}

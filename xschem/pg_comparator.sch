@@ -11,6 +11,7 @@ C {devices/ipin.sym} -400 -420 0 0 {name=p3 lab=inp}
 C {devices/ipin.sym} -400 -380 0 0 {name=p4 lab=inn}
 C {devices/ipin.sym} -400 -340 0 0 {name=p5 lab=nbias}
 C {devices/opin.sym} -400 -300 0 0 {name=p6 lab=out}
+C {devices/ipin.sym} -400 -260 0 0 {name=p7 lab=off}
 
 T {load mirror} -40 -520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=M3 L=4 W=16 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -102,6 +103,14 @@ C {devices/lab_pin.sym} 580 700 0 0 {name=l62 lab=first}
 C {devices/lab_pin.sym} 620 730 0 0 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 620 700 0 0 {name=l64 lab=vss}
 T {long, so M5 wins when leakage turns it on at 125 C} 640 750 0 0 0.2 0.2 {}
+
+T {reset} 860 400 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 500 0 0 {name=M17 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 470 0 0 {name=l65 lab=second}
+C {devices/lab_pin.sym} 880 500 0 0 {name=l66 lab=off}
+C {devices/lab_pin.sym} 920 530 0 0 {name=l67 lab=vss}
+C {devices/lab_pin.sym} 920 500 0 0 {name=l68 lab=vss}
+T {holds out low while en is low, so after en rises out can only rise once the stage has judged vout; twice the keeper width to outpull M5} 940 450 0 0 0.2 0.2 {}
 
 T {output buffer} 860 -520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -400 0 0 {name=M11 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}

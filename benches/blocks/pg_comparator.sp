@@ -23,7 +23,7 @@ vstep stepsource 0 pwl(0 {steplow} 20u {steplow} 20.01u {stephigh} 40u {stephigh
 rramp rampsource inp 70k
 rstep stepsource inp 1e12
 
-xdut vcell 0 inp inn nbias out pg_comparator
+xdut vcell 0 inp inn nbias out 0 pg_comparator
 
 * load: one kit logic gate input on vin
 xloadn load out 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88

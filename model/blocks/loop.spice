@@ -18,8 +18,8 @@ xamp vin 0 vref fb vout a ibias pbias ncas pcas trk trk_b error_amp
 xdriver vin 0 a g ncas gate_driver
 xdivider vout 0 uv fb_divider ov divider
 xbleeder vout 0 ibias bleeder
-xuv vin 0 uv vref ibias uv_ok pg_comparator
-xov vin 0 vref ov ibias ov_ok pg_comparator
+xuv vin 0 uv vref ibias uv_ok 0 pg_comparator
+xov vin 0 vref ov ibias ov_ok 0 pg_comparator
 
 * feedback break, closed unless rbreak and cbreak are altered
 rbreak fb_divider fb 1
