@@ -47,7 +47,7 @@ xov vin vss vref ov ibias ov_ok en_b pg_comparator
 xcout vout vss output_cap
 
 * estimated wire loads of the nets routed between cells
-xwires vss g gf a_driver fb_divider uv ov sx cg so ibias pbias ncas pcas trk trk_b uv_ok ov_ok core_wires
+xwires vss g gf a_driver fb_divider uv ov sx cg so ibias pbias ncas pcas trk trk_b uv_ok ov_ok en_b core_wires
 
 .ends moire_rail_core
 
@@ -58,7 +58,7 @@ xc vout vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=55 m=55
 
 * The pass gate runs the length of the array. The injector's nets (sn, z, f, vb, vbc) lie in its
 * drawn array, which extraction covers. The model's loop block loads its nets with this cell too.
-.subckt core_wires vss g gf a fb uv ov sx cg so ibias pbias ncas pcas trk trk_b uv_ok ov_ok
+.subckt core_wires vss g gf a fb uv ov sx cg so ibias pbias ncas pcas trk trk_b uv_ok ov_ok en_b
 cw_g g vss 150f
 cw_gf gf vss 40f
 cw_a a vss 30f
@@ -76,4 +76,5 @@ cw_trk trk vss 20f
 cw_trk_b trk_b vss 20f
 cw_uv_ok uv_ok vss 5f
 cw_ov_ok ov_ok vss 5f
+cw_en_b en_b vss 10f
 .ends core_wires

@@ -47,7 +47,7 @@ xsense vin g gf vout sx cg so_sense sense_slice
 vsense so_sense so dc 0
 xffrc vin 0 vout g gf sx cg so ibias pbias trk trk_b sn z f vb vbc ffrc
 xinjector vin 0 vinj sn z f vb vbc pbias injector
-xwires 0 g gf a fb_divider uv ov sx cg so ibias pbias ncas pcas trk trk_b uv_ok ov_ok core_wires
+xwires 0 g gf a fb_divider uv ov sx cg so ibias pbias ncas pcas trk trk_b uv_ok ov_ok 0 core_wires
 
 * load, and the ac holds with their current probes
 iload vout 0 {iload}
