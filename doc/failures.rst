@@ -505,3 +505,106 @@ the clock can fall inside a register's recovery window, so some registers leave 
 before the others, for example the tm synchroniser before en. A two-register synchroniser now
 asserts the internal reset with rst_n and releases it on the second clock after rst_n rises. The
 sequencer bench's reference model releases two clocks late too.
+
+Second operating point of the wake latch
+----------------------------------------
+With en high and pg low, the wake latch in the enable cell is bistable, so its midpoint is a DC
+solution whenever the macro at that midpoint holds Vout below the window. In the psrr bench at
+ff_cold (mismatch sample 13, schematic with the drawn core extracted, commit ab2a5db) gmin stepping
+found such a point, with trk at 0.77 V, trk_b at 0.85 V, Vout at 1.430 V and pg low. To find the
+path, trk and trk_b were held by sources in a scratch copy of that run and set to pairs along the
+latch's inverter and beyond it:
+
+==============  ===============  ==========  =====================================
+trk (V)         trk_b (V)        Vout (V)    pg
+==============  ===============  ==========  =====================================
+0               1.95             1.505       high
+1.95            0                1.503       high
+0.77            1.95             1.480       high
+0               0.85             1.534       high
+0.77            0.85             1.428       low
+0.77            0                1.424       low
+==============  ===============  ==========  =====================================
+
+Only a half-on trk moved Vout out of the window. At 0.77 V the two degeneration shorts of the
+error amplifier's mirror (M18 and M19, W 1 um, L 0.15 um) conduct in weak inversion, where their
+threshold mismatch sets the ratio of their currents, and the mirror sources sat at 155 and 117 mV.
+That imbalance is an input offset of 38 mV, and Vout follows it at twice that. The folding boost
+switches (M9 and M11, W 2 um, L 0.15 um) do the same with a half-on trk_b. The enable cell's
+off-state pulls are gated by en alone and take no part.
+
+Both pairs of switches are now 8 um2 devices (shorts W 4 um, L 2 um; boost switches W 8 um, L
+1 um). Along a path of 14 (trk, trk_b) pairs, forced in a transient from the settled point in the
+same scratch copy, Vout went as low as 1.404 V before the change and stayed within 1.502 to
+1.505 V after it, so the other uses of trk (tail boost, filter bypass, tracking windows) move it by
+under 4 mV. With every other state of trk keeping Vout in the window, pg is high at DC,
+the release delay charges and the latch is reset, so trk low is the only solution with en high.
+Wake-up is 1.21 us at ss_hot (wake bench, schematic with the drawn core extracted, commit
+c4cc9a1), against 1.20 us before.
+
+The psrr bench over 20 mismatch samples at 10 mA now reads at least 36.1 dB at 1 MHz in all 100
+samples, and sample 13 at ff_cold reads 36.5 dB at 1 MHz and 73.0 dB at 10 kHz (schematic with the
+drawn core extracted, ff_cold at commit c4cc9a1, the other corners at c8eca51):
+
+=========  ================  ==================  ===========================
+corner     1 MHz, 20 samples  10 kHz, 20 samples  runs through the fallback
+=========  ================  ==================  ===========================
+tt         36.6 to 37.8 dB   61.5 to 78.2 dB     1 of 21
+ss_cold    37.1 to 40.4 dB   53.2 to 72.6 dB     0 of 21
+ss_hot     41.3 to 44.7 dB   55.6 to 72.5 dB     0 of 21
+ff_cold    36.1 to 37.0 dB   62.4 to 78.4 dB     15 of 21
+ff_hot     37.2 to 38.6 dB   60.9 to 85.7 dB     0 of 21
+=========  ================  ==================  ===========================
+
+The last column counts the runs (nominal and 20 samples) whose operating point was found only by
+the pseudo-transient after Newton, gmin and source stepping had failed. At ff_cold the change
+raised that count. Before it, the nine ff_cold samples that finished in a partial run (1, 2, 3, 6,
+8, 9, 11, 12 and 13) had all converged through gmin stepping, sample 13 to the false point. The
+runs that fall back after the change all regulate, at 36.1 dB or more at 1 MHz.
+
+
+Power-good after en rises again
+-------------------------------
+pg is the AND of en and the two comparator outputs. While en is low the comparators lose their
+bias and keep the state they had, so when en rose again after 1 us or 20 us, pg went high for
+33 to 36 ns with Vout still near 0 V, until the comparators had come up and judged it. Each
+comparator's second stage is now pulled low by en_b from the enable cell, so its output reads out
+of window while en is low and can only rise after en, once the comparator has seen Vout in the
+window.
+
+The en_restart bench wakes the macro at 10 mA, drops en at 2.5 us for 1 us or 20 us and raises
+it again. It reads the time during which pg is high while Vout is outside 1.425 to 1.575 V, over
+the whole run, and the second wake-up time (schematic with the drawn core extracted, commit
+c8eca51):
+
+=========  ================  ================  ===================  ===================
+corner     pg outside, 1 us  pg outside, 20 us  second wake, 1 us   second wake, 20 us
+=========  ================  ================  ===================  ===================
+tt         0 ns              0 ns              0.86 us              0.88 us
+ss_cold    0 ns              0 ns              0.90 us              0.92 us
+ss_hot     0 ns              0 ns              1.15 us              1.18 us
+ff_cold    0 ns              0 ns              0.68 us              0.69 us
+ff_hot     0 ns              0 ns              0.85 us              0.87 us
+=========  ================  ================  ===================  ===================
+
+With the reset's gate tied to vss (the planted fault) the bench reads 34.9 ns at tt in both cases.
+
+Power-good window
+-----------------
+The pg_window bench ramps Vout at 1 mV/us from 1.40 to 1.60 V and back through the divider and
+both comparators, with the reference behind 10 kohm, and reads the trip of each edge in % of
+1.5 V (schematic, commit c8eca51):
+
+=============================  ===========================  ==============================
+figure                         nominal, five corners        20 samples at each corner
+=============================  ===========================  ==============================
+lower edge, falling, vs 1.425  0.32 to 0.35 %               0.12 to 0.76 % (ss_hot)
+upper edge, rising, vs 1.575   0.11 to 0.16 %               -0.19 to 0.68 % (ss_cold)
+lower edge hysteresis          0.93 to 1.32 %               0.89 to 1.39 %
+upper edge hysteresis          1.02 to 1.45 %               0.96 to 1.51 %
+=============================  ===========================  ==============================
+
+The divider's taps alone would set the edges at 1.4286 and 1.5789 V. The upper edge trips at
+1.577 V at the nominal corners and up to 1.585 V in the worst sample, so pg can stay high up to
+10 mV above 1.575 V. A wake overshoot into that band with pg high would count in the en_restart
+row, which runs without mismatch. None did at the five nominal corners.
