@@ -515,16 +515,16 @@ found such a point, with trk at 0.77 V, trk_b at 0.85 V, Vout at 1.430 V and pg 
 path, trk and trk_b were held by sources in a scratch copy of that run and set to pairs along the
 latch's inverter and beyond it:
 
-==============  ===============  ==========  =====================================
-trk (V)         trk_b (V)        Vout (V)    pg
-==============  ===============  ==========  =====================================
-0               1.95             1.505       high
-1.95            0                1.503       high
-0.77            1.95             1.480       high
-0               0.85             1.534       high
-0.77            0.85             1.428       low
-0.77            0                1.424       low
-==============  ===============  ==========  =====================================
+=========  ===========  ==========  ======
+trk (V)    trk_b (V)    Vout (V)    pg
+=========  ===========  ==========  ======
+0          1.95         1.505       high
+1.95       0            1.503       high
+0.77       1.95         1.480       high
+0          0.85         1.534       high
+0.77       0.85         1.428       low
+0.77       0            1.424       low
+=========  ===========  ==========  ======
 
 Only a half-on trk moved Vout out of the window. At 0.77 V the two degeneration shorts of the
 error amplifier's mirror (M18 and M19, W 1 um, L 0.15 um) conduct in weak inversion, where their
@@ -546,15 +546,15 @@ The psrr bench over 20 mismatch samples at 10 mA now reads at least 36.1 dB at 1
 samples, and sample 13 at ff_cold reads 36.5 dB at 1 MHz and 73.0 dB at 10 kHz (schematic with the
 drawn core extracted, ff_cold at commit c4cc9a1, the other corners at c8eca51):
 
-=========  ================  ==================  ===========================
-corner     1 MHz, 20 samples  10 kHz, 20 samples  runs through the fallback
-=========  ================  ==================  ===========================
-tt         36.6 to 37.8 dB   61.5 to 78.2 dB     1 of 21
-ss_cold    37.1 to 40.4 dB   53.2 to 72.6 dB     0 of 21
-ss_hot     41.3 to 44.7 dB   55.6 to 72.5 dB     0 of 21
-ff_cold    36.1 to 37.0 dB   62.4 to 78.4 dB     15 of 21
-ff_hot     37.2 to 38.6 dB   60.9 to 85.7 dB     0 of 21
-=========  ================  ==================  ===========================
+=========  ===================  ====================  ===========================
+corner     1 MHz, 20 samples    10 kHz, 20 samples    runs through the fallback
+=========  ===================  ====================  ===========================
+tt         36.6 to 37.8 dB      61.5 to 78.2 dB       1 of 21
+ss_cold    37.1 to 40.4 dB      53.2 to 72.6 dB       0 of 21
+ss_hot     41.3 to 44.7 dB      55.6 to 72.5 dB       0 of 21
+ff_cold    36.1 to 37.0 dB      62.4 to 78.4 dB       15 of 21
+ff_hot     37.2 to 38.6 dB      60.9 to 85.7 dB       0 of 21
+=========  ===================  ====================  ===========================
 
 The last column counts the runs (nominal and 20 samples) whose operating point was found only by
 the pseudo-transient after Newton, gmin and source stepping had failed. At ff_cold the change
@@ -562,6 +562,33 @@ raised that count. Before it, the nine ff_cold samples that finished in a partia
 8, 9, 11, 12 and 13) had all converged through gmin stepping, sample 13 to the false point. The
 runs that fall back after the change all regulate, at 36.1 dB or more at 1 MHz.
 
+The other macro benches were run once at tt and once at ff_cold after the change (schematic with
+the drawn core extracted, commit c8eca51, dropout at tt only). Their figures at tt match those of
+commit ab2a5db within 0.05 dB, 0.04 degrees and 0.02 mV, and those at ff_cold match the results
+table. The runs whose operating point needed the pseudo-transient are:
+
+==================  ==================  ==========================
+bench               tt                  ff_cold
+==================  ==================  ==========================
+psrr                1 of 21             15 of 21
+load_step           none                1 of 1
+stability           none                3 of 3 (every point)
+noise               none                1 of 1
+step_burst          none                1 of 1
+cc_node             none                1 of 1
+filter_leakage      none                1 of 2 (10 mA)
+dropout             1 of 1              not run
+==================  ==================  ==========================
+
+At tt the same benches on commit ab2a5db (dropout not run) needed it in no run either, so the
+change neither lowered nor raised the count there. At ff_cold it comes from the wake latch itself.
+In the psrr deck of ff_cold sample 1, gmin stepping failed and the pseudo-transient took 67 s, while
+the same deck with trk held at 0 V by a source converged by source stepping in 9 s. As the
+supply is stepped up with en high, the latch sits in its wake state until pg and the release
+delay reset it, and that reset is a fold that neither stepping method crosses. A stronger
+release-delay current (L 0.5 um in place of 4 um) did not help. No change that keeps the latch
+was found to avoid the fold, so these benches still rely on the pseudo-transient. In the sample 1
+deck it found the woken state (trk near 0 V, pg high, Vout 1.510 V).
 
 Power-good after en rises again
 -------------------------------
@@ -577,15 +604,15 @@ it again. It reads the time during which pg is high while Vout is outside 1.425 
 the whole run, and the second wake-up time (schematic with the drawn core extracted, commit
 c8eca51):
 
-=========  ================  ================  ===================  ===================
-corner     pg outside, 1 us  pg outside, 20 us  second wake, 1 us   second wake, 20 us
-=========  ================  ================  ===================  ===================
-tt         0 ns              0 ns              0.86 us              0.88 us
-ss_cold    0 ns              0 ns              0.90 us              0.92 us
-ss_hot     0 ns              0 ns              1.15 us              1.18 us
-ff_cold    0 ns              0 ns              0.68 us              0.69 us
-ff_hot     0 ns              0 ns              0.85 us              0.87 us
-=========  ================  ================  ===================  ===================
+=========  ==================  ===================  ===================  ====================
+corner     pg outside, 1 us    pg outside, 20 us    second wake, 1 us    second wake, 20 us
+=========  ==================  ===================  ===================  ====================
+tt         0 ns                0 ns                 0.86 us              0.88 us
+ss_cold    0 ns                0 ns                 0.90 us              0.92 us
+ss_hot     0 ns                0 ns                 1.15 us              1.18 us
+ff_cold    0 ns                0 ns                 0.68 us              0.69 us
+ff_hot     0 ns                0 ns                 0.85 us              0.87 us
+=========  ==================  ===================  ===================  ====================
 
 With the reset's gate tied to vss (the planted fault) the bench reads 34.9 ns at tt in both cases.
 
@@ -595,14 +622,14 @@ The pg_window bench ramps Vout at 1 mV/us from 1.40 to 1.60 V and back through t
 both comparators, with the reference behind 10 kohm, and reads the trip of each edge in % of
 1.5 V (schematic, commit c8eca51):
 
-=============================  ===========================  ==============================
-figure                         nominal, five corners        20 samples at each corner
-=============================  ===========================  ==============================
-lower edge, falling, vs 1.425  0.32 to 0.35 %               0.12 to 0.76 % (ss_hot)
-upper edge, rising, vs 1.575   0.11 to 0.16 %               -0.19 to 0.68 % (ss_cold)
-lower edge hysteresis          0.93 to 1.32 %               0.89 to 1.39 %
-upper edge hysteresis          1.02 to 1.45 %               0.96 to 1.51 %
-=============================  ===========================  ==============================
+======================================  =======================  ===========================
+figure                                  nominal, five corners    20 samples at each corner
+======================================  =======================  ===========================
+lower edge, falling, against 1.425 V    0.32 to 0.35 %           0.12 to 0.76 % (ss_hot)
+upper edge, rising, against 1.575 V     0.11 to 0.16 %           -0.19 to 0.68 % (ss_cold)
+hysteresis of the lower edge            0.93 to 1.32 %           0.89 to 1.39 %
+hysteresis of the upper edge            1.02 to 1.45 %           0.96 to 1.51 %
+======================================  =======================  ===========================
 
 The divider's taps alone would set the edges at 1.4286 and 1.5789 V. The upper edge trips at
 1.577 V at the nominal corners and up to 1.585 V in the worst sample, so pg can stay high up to
