@@ -18,8 +18,8 @@ xamp vin 0 vref fb vout a ibias pbias ncas pcas trk trk_b error_amp
 xdriver vin 0 a g ncas gate_driver
 xdivider vout 0 uv fb_divider ov divider
 xbleeder vout 0 ibias bleeder
-xuv vin 0 uv vref ibias uv_ok pg_comparator
-xov vin 0 vref ov ibias ov_ok pg_comparator
+xuv vin 0 uv vref ibias uv_ok 0 pg_comparator
+xov vin 0 vref ov ibias ov_ok 0 pg_comparator
 
 * feedback break, closed unless rbreak and cbreak are altered
 rbreak fb_divider fb 1
@@ -47,7 +47,7 @@ xsense vin g gf vout sx cg so_sense sense_slice
 vsense so_sense so dc 0
 xffrc vin 0 vout g gf sx cg so ibias pbias trk trk_b sn z f vb vbc ffrc
 xinjector vin 0 vinj sn z f vb vbc pbias injector
-xwires 0 g gf a fb_divider uv ov sx cg so ibias pbias ncas pcas trk trk_b uv_ok ov_ok core_wires
+xwires 0 g gf a fb_divider uv ov sx cg so ibias pbias ncas pcas trk trk_b uv_ok ov_ok 0 core_wires
 
 * load, and the ac holds with their current probes
 iload vout 0 {iload}
