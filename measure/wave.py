@@ -69,9 +69,9 @@ def wake(path):
     return {"t_wake_us": settle * 1e6}
 
 
-def rejection_after(table, start):
+def rejection_after(table, start, delay=3e-6):
     time = column(table, "time")
-    window = (start + 3e-6, start + 8e-6)
+    window = (start + delay, start + delay + 5e-6)
     ripple_in = tone_amplitude(time, column(table, "v(vin)"), 1e6, *window)
     ripple_out = tone_amplitude(time, column(table, "v(vout)"), 1e6, *window)
     if ripple_out <= 0:
@@ -126,13 +126,41 @@ def load_step(path):
     }
 
 
-FIGURES = {"wake": wake, "burst": burst, "step_burst": step_burst, "load_step": load_step}
+def release_end(time, load):
+    # the release ends where the load comes within 1 % of the step from its final value
+    high, low = np.max(load), np.min(load)
+    if high - low < 0.1 * high or load[-1] > low + 0.01 * (high - low):
+        raise MeasureError("no load release in the run")
+    return crossing(time, load, low + 0.01 * (high - low), rising=False)
+
+
+def release_burst(edge_path, ramp_path):
+    figures = {}
+    for case, path in (("edge", edge_path), ("ramp", ramp_path)):
+        table = read_table(path)
+        t_end = release_end(column(table, "time"), column(table, "i(vload)"))
+        early = rejection_after(table, t_end, 3e-6)
+        late = rejection_after(table, t_end, 50e-6)
+        figures[f"release_{case}_early_db"] = early
+        figures[f"release_{case}_late_db"] = late
+        figures[f"release_{case}_psrr_db"] = min(early, late)
+    return figures
+
+
+FIGURES = {
+    "wake": (wake, 1),
+    "burst": (burst, 1),
+    "step_burst": (step_burst, 1),
+    "load_step": (load_step, 1),
+    "release_burst": (release_burst, 2),
+}
 
 
 def main(argv):
-    if len(argv) != 3 or argv[1] not in FIGURES:
-        raise MeasureError(f"usage: python3 -m measure.wave {{{','.join(FIGURES)}}} FILE")
-    for name, value in FIGURES[argv[1]](run_path(argv[2])).items():
+    if len(argv) < 2 or argv[1] not in FIGURES or len(argv) != 2 + FIGURES[argv[1]][1]:
+        raise MeasureError(f"usage: python3 -m measure.wave {{{','.join(FIGURES)}}} FILE [FILE]")
+    figure, _ = FIGURES[argv[1]]
+    for name, value in figure(*(run_path(path) for path in argv[2:])).items():
         print(f"{name} = {value:.6g}")
 
 

@@ -157,3 +157,51 @@ def test_load_step_without_settled_time_before_the_fall_fails(tmp_path):
     short = {name: values[keep] for name, values in table.items()}
     with pytest.raises(wave.MeasureError):
         wave.load_step(write_table(tmp_path / "gap.dat", short))
+
+
+def release_table(path, fall, early_gain, late_gain):
+    # 20 to 10 mA from 2 us; the rejection is early_gain's until 30 us after the release and
+    # late_gain's from then on, with 6 dB during the release and the first 2 us after it
+    time = np.linspace(0, fall + 60e-6, int((fall + 60e-6) / 5e-9) + 1)
+    end = 2e-6 + fall
+    load = np.interp(time, [0, 2e-6, end, time[-1]], [2e-2, 2e-2, 1e-2, 1e-2])
+    vin = 1.75 + 0.01 * np.sin(2 * np.pi * 1e6 * time)
+    gain = np.where(time < end + 2e-6, 0.5, np.where(time < end + 30e-6, early_gain, late_gain))
+    vout = 1.5 + gain * 0.01 * np.sin(2 * np.pi * 1e6 * time + 0.3)
+    columns = {"time": time, "v(vin)": vin, "v(vout)": vout, "i(vload)": load, "v(pg)": np.full_like(time, 1.75)}
+    return write_table(path, columns)
+
+
+@pytest.mark.parametrize("edge_gains, ramp_gains", [((0.1, 0.01), (0.02, 0.05)), ((0.01, 0.1), (0.05, 0.02))])
+def test_release_burst_reads_each_window_from_the_end_of_the_release(tmp_path, edge_gains, ramp_gains):
+    edge = release_table(tmp_path / "edge.dat", 1e-6, *edge_gains)
+    ramp = release_table(tmp_path / "ramp.dat", 100e-6, *ramp_gains)
+    figures = wave.release_burst(edge, ramp)
+    for case, gains in (("edge", edge_gains), ("ramp", ramp_gains)):
+        early, late = (-20 * np.log10(gain) for gain in gains)
+        assert figures[f"release_{case}_early_db"] == pytest.approx(early, abs=0.05)
+        assert figures[f"release_{case}_late_db"] == pytest.approx(late, abs=0.05)
+        assert figures[f"release_{case}_psrr_db"] == pytest.approx(min(early, late), abs=0.05)
+
+
+def test_release_burst_without_a_release_fails(tmp_path):
+    edge = release_table(tmp_path / "edge.dat", 1e-6, 0.1, 0.1)
+    table = wave.read_table(edge)
+    table["i(vload)"] = np.full_like(table["time"], 2e-2)
+    flat = write_table(tmp_path / "flat.dat", table)
+    with pytest.raises(MeasureError):
+        wave.release_burst(edge, flat)
+
+
+def test_release_burst_run_too_short_for_the_late_window_fails(tmp_path):
+    edge = release_table(tmp_path / "edge.dat", 1e-6, 0.1, 0.1)
+    table = wave.read_table(edge)
+    short = {name: values[table["time"] < 50e-6] for name, values in table.items()}
+    with pytest.raises(MeasureError):
+        wave.release_burst(edge, write_table(tmp_path / "short.dat", short))
+
+
+def test_main_needs_both_release_files(tmp_path):
+    edge = release_table(tmp_path / "edge.dat", 1e-6, 0.1, 0.1)
+    with pytest.raises(MeasureError):
+        wave.main(["wave", "release_burst", str(edge)])

@@ -456,3 +456,38 @@ C {devices/lab_pin.sym} 6380 1440 0 0 {name=l313 lab=pd}
 C {devices/lab_pin.sym} 6420 1410 0 0 {name=l314 lab=vin}
 C {devices/lab_pin.sym} 6420 1440 0 0 {name=l315 lab=vin}
 T {local diode, one unit, so that the 14 window units do not load pbias and move the 1 MHz rejection} 6440 1420 0 0 0.2 0.2 {}
+T {coupling filter release, f joined down to z while the gate window raises gf and about 1.5 us after} 7200 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 7200 0 0 0 {name=M67 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 7220 -30 0 0 {name=l316 lab=hold}
+C {devices/lab_pin.sym} 7180 0 0 0 {name=l317 lab=up}
+C {devices/lab_pin.sym} 7220 30 0 0 {name=l318 lab=vss}
+C {devices/lab_pin.sym} 7220 0 0 0 {name=l319 lab=vss}
+T {empties hold while up is high} 7240 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 7200 160 0 0 {name=M68 L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 7220 190 0 0 {name=l320 lab=hold}
+C {devices/lab_pin.sym} 7180 160 0 0 {name=l321 lab=pd}
+C {devices/lab_pin.sym} 7220 130 0 0 {name=l322 lab=vin}
+C {devices/lab_pin.sym} 7220 160 0 0 {name=l323 lab=vin}
+T {one unit of pd, about 0.5 uA, refills hold} 7240 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 7200 320 0 0 {name=C3 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 7200 290 0 0 {name=l324 lab=hold}
+C {devices/lab_pin.sym} 7200 350 0 0 {name=l325 lab=vss}
+T {about 0.8 pF, so the join outlasts up by about 1.5 us} 7240 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 7200 480 0 0 {name=M69 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 7220 510 0 0 {name=l326 lab=rejoin}
+C {devices/lab_pin.sym} 7180 480 0 0 {name=l327 lab=hold}
+C {devices/lab_pin.sym} 7220 450 0 0 {name=l328 lab=vin}
+C {devices/lab_pin.sym} 7220 480 0 0 {name=l329 lab=vin}
+T {inverter} 7240 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 7200 640 0 0 {name=M70 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 7220 610 0 0 {name=l330 lab=rejoin}
+C {devices/lab_pin.sym} 7180 640 0 0 {name=l331 lab=hold}
+C {devices/lab_pin.sym} 7220 670 0 0 {name=l332 lab=vss}
+C {devices/lab_pin.sym} 7220 640 0 0 {name=l333 lab=vss}
+T {inverter} 7240 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 7200 800 0 0 {name=M71 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 7220 770 0 0 {name=l334 lab=f}
+C {devices/lab_pin.sym} 7180 800 0 0 {name=l335 lab=rejoin}
+C {devices/lab_pin.sym} 7220 830 0 0 {name=l336 lab=z}
+C {devices/lab_pin.sym} 7220 800 0 0 {name=l337 lab=vss}
+T {joins f down to z, so the dc sink follows a falling sense current and Md stays on} 7240 780 0 0 0.2 0.2 {}
