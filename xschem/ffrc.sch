@@ -456,7 +456,7 @@ C {devices/lab_pin.sym} 6380 1440 0 0 {name=l313 lab=pd}
 C {devices/lab_pin.sym} 6420 1410 0 0 {name=l314 lab=vin}
 C {devices/lab_pin.sym} 6420 1440 0 0 {name=l315 lab=vin}
 T {local diode, one unit, so that the 14 window units do not load pbias and move the 1 MHz rejection} 6440 1420 0 0 0.2 0.2 {}
-T {coupling filter release, f joined down to z while the gate window raises gf and about 1.5 us after} 7200 -140 0 0 0.2 0.2 {}
+T {coupling filter release, f joined to z while the gate window raises gf or trk is high, and about 1 us after} 7200 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 7200 0 0 0 {name=M67 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 7220 -30 0 0 {name=l316 lab=hold}
 C {devices/lab_pin.sym} 7180 0 0 0 {name=l317 lab=up}
@@ -469,10 +469,10 @@ C {devices/lab_pin.sym} 7180 160 0 0 {name=l321 lab=pd}
 C {devices/lab_pin.sym} 7220 130 0 0 {name=l322 lab=vin}
 C {devices/lab_pin.sym} 7220 160 0 0 {name=l323 lab=vin}
 T {one unit of pd, about 0.5 uA, refills hold} 7240 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 7200 320 0 0 {name=C3 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 7200 320 0 0 {name=C3 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 7200 290 0 0 {name=l324 lab=hold}
 C {devices/lab_pin.sym} 7200 350 0 0 {name=l325 lab=vss}
-T {about 0.8 pF, so the join outlasts up by about 1.5 us} 7240 300 0 0 0.2 0.2 {}
+T {about 0.4 pF, so the join outlasts up or trk by about 1 us} 7240 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 7200 480 0 0 {name=M69 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 7220 510 0 0 {name=l326 lab=rejoin}
 C {devices/lab_pin.sym} 7180 480 0 0 {name=l327 lab=hold}
@@ -491,3 +491,99 @@ C {devices/lab_pin.sym} 7180 800 0 0 {name=l335 lab=rejoin}
 C {devices/lab_pin.sym} 7220 830 0 0 {name=l336 lab=z}
 C {devices/lab_pin.sym} 7220 800 0 0 {name=l337 lab=vss}
 T {joins f down to z, so the dc sink follows a falling sense current and Md stays on} 7240 780 0 0 0.2 0.2 {}
+T {wake-up precharge, the cascode bias and the injector gate come up while trk is high} 8000 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 8000 0 0 0 {name=M72[15:0] L=2 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8020 30 0 0 {name=l338 lab=vbp}
+C {devices/lab_pin.sym} 7980 0 0 0 {name=l339 lab=pbias}
+C {devices/lab_pin.sym} 8020 -30 0 0 {name=l340 lab=vin}
+C {devices/lab_pin.sym} 8020 0 0 0 {name=l341 lab=vin}
+T {sixteen units like M12, about 32 uA, off with pbias while en is low} 8040 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 8000 160 0 0 {name=M73 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8020 190 0 0 {name=l342 lab=vb}
+C {devices/lab_pin.sym} 7980 160 0 0 {name=l343 lab=trk_b}
+C {devices/lab_pin.sym} 8020 130 0 0 {name=l344 lab=vbp}
+C {devices/lab_pin.sym} 8020 160 0 0 {name=l345 lab=vin}
+T {switch} 8040 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 8000 320 0 0 {name=M74 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8020 290 0 0 {name=l346 lab=vb}
+C {devices/lab_pin.sym} 7980 320 0 0 {name=l347 lab=trk}
+C {devices/lab_pin.sym} 8020 350 0 0 {name=l348 lab=vbd}
+C {devices/lab_pin.sym} 8020 320 0 0 {name=l349 lab=vss}
+T {switch} 8040 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 8000 480 0 0 {name=M75[15:0] L=4 W=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8020 450 0 0 {name=l350 lab=vbd}
+C {devices/lab_pin.sym} 7980 480 0 0 {name=l351 lab=vb}
+C {devices/lab_pin.sym} 8020 510 0 0 {name=l352 lab=vss}
+C {devices/lab_pin.sym} 8020 480 0 0 {name=l353 lab=vss}
+T {sixteen units like M13, so vb settles during wake-up where it stays after} 8040 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 8000 640 0 0 {name=M76 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8020 610 0 0 {name=l354 lab=vb}
+C {devices/lab_pin.sym} 7980 640 0 0 {name=l355 lab=trk}
+C {devices/lab_pin.sym} 8020 670 0 0 {name=l356 lab=vbc}
+C {devices/lab_pin.sym} 8020 640 0 0 {name=l357 lab=vss}
+T {bypasses R5 during wake-up} 8040 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 8000 800 0 0 {name=M77 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8020 770 0 0 {name=l358 lab=z}
+C {devices/lab_pin.sym} 7980 800 0 0 {name=l359 lab=rejoin}
+C {devices/lab_pin.sym} 8020 830 0 0 {name=l360 lab=sn}
+C {devices/lab_pin.sym} 8020 800 0 0 {name=l361 lab=vss}
+T {z on sn makes Md and the dc sink one cascoded diode while f is joined to z, so z follows the sense current both ways and settles where the follower holds it after} 8040 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 8000 960 0 0 {name=M78 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8020 930 0 0 {name=l362 lab=hold}
+C {devices/lab_pin.sym} 7980 960 0 0 {name=l363 lab=trk}
+C {devices/lab_pin.sym} 8020 990 0 0 {name=l364 lab=vss}
+C {devices/lab_pin.sym} 8020 960 0 0 {name=l365 lab=vss}
+T {empties hold while trk is high, so the join carries f through the settling after wake-up} 8040 940 0 0 0.2 0.2 {}
+T {gate filter bypass held about 1 us past trk, while the amplifier leaves its boost} 8800 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 8800 0 0 0 {name=M79 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8820 -30 0 0 {name=l366 lab=wake}
+C {devices/lab_pin.sym} 8780 0 0 0 {name=l367 lab=trk}
+C {devices/lab_pin.sym} 8820 30 0 0 {name=l368 lab=vss}
+C {devices/lab_pin.sym} 8820 0 0 0 {name=l369 lab=vss}
+T {empties wake while trk is high} 8840 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 8800 160 0 0 {name=M80 L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8820 190 0 0 {name=l370 lab=wake}
+C {devices/lab_pin.sym} 8780 160 0 0 {name=l371 lab=pd}
+C {devices/lab_pin.sym} 8820 130 0 0 {name=l372 lab=vin}
+C {devices/lab_pin.sym} 8820 160 0 0 {name=l373 lab=vin}
+T {one unit of pd refills wake} 8840 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 8800 320 0 0 {name=C4 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 8800 290 0 0 {name=l374 lab=wake}
+C {devices/lab_pin.sym} 8800 350 0 0 {name=l375 lab=vss}
+T {about 0.4 pF, matched to C3} 8840 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 8800 480 0 0 {name=M81 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8820 510 0 0 {name=l376 lab=settle}
+C {devices/lab_pin.sym} 8780 480 0 0 {name=l377 lab=wake}
+C {devices/lab_pin.sym} 8820 450 0 0 {name=l378 lab=vin}
+C {devices/lab_pin.sym} 8820 480 0 0 {name=l379 lab=vin}
+T {inverter} 8840 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 8800 640 0 0 {name=M82 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8820 610 0 0 {name=l380 lab=settle}
+C {devices/lab_pin.sym} 8780 640 0 0 {name=l381 lab=wake}
+C {devices/lab_pin.sym} 8820 670 0 0 {name=l382 lab=vss}
+C {devices/lab_pin.sym} 8820 640 0 0 {name=l383 lab=vss}
+T {inverter} 8840 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 8800 800 0 0 {name=M83 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8820 830 0 0 {name=l384 lab=settle_b}
+C {devices/lab_pin.sym} 8780 800 0 0 {name=l385 lab=settle}
+C {devices/lab_pin.sym} 8820 770 0 0 {name=l386 lab=vin}
+C {devices/lab_pin.sym} 8820 800 0 0 {name=l387 lab=vin}
+T {inverter} 8840 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 8800 960 0 0 {name=M84 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8820 930 0 0 {name=l388 lab=settle_b}
+C {devices/lab_pin.sym} 8780 960 0 0 {name=l389 lab=settle}
+C {devices/lab_pin.sym} 8820 990 0 0 {name=l390 lab=vss}
+C {devices/lab_pin.sym} 8820 960 0 0 {name=l391 lab=vss}
+T {inverter} 8840 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 8800 1120 0 0 {name=M85 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8820 1090 0 0 {name=l392 lab=g}
+C {devices/lab_pin.sym} 8780 1120 0 0 {name=l393 lab=settle}
+C {devices/lab_pin.sym} 8820 1150 0 0 {name=l394 lab=gf}
+C {devices/lab_pin.sym} 8820 1120 0 0 {name=l395 lab=vss}
+T {gf on g, like M1} 8840 1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 8800 1280 0 0 {name=M86 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8820 1310 0 0 {name=l396 lab=g}
+C {devices/lab_pin.sym} 8780 1280 0 0 {name=l397 lab=settle_b}
+C {devices/lab_pin.sym} 8820 1250 0 0 {name=l398 lab=gf}
+C {devices/lab_pin.sym} 8820 1280 0 0 {name=l399 lab=vin}
+T {p side, like M2} 8840 1260 0 0 0.2 0.2 {}
