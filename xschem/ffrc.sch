@@ -623,10 +623,22 @@ C {devices/lab_pin.sym} 9620 770 0 0 {name=l420 lab=f}
 C {devices/lab_pin.sym} 9580 800 0 0 {name=l421 lab=keep}
 C {devices/lab_pin.sym} 9620 830 0 0 {name=l422 lab=kd}
 C {devices/lab_pin.sym} 9620 800 0 0 {name=l423 lab=vss}
-T {switch, long so that its leakage into f stays far under a 20 Mohm offset of 0.1 mV} 9640 780 0 0 0.2 0.2 {}
+T {switch} 9640 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 9600 960 0 0 {name=M93 L=8 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 9620 930 0 0 {name=l424 lab=kd}
 C {devices/lab_pin.sym} 9580 960 0 0 {name=l425 lab=nbias}
-C {devices/lab_pin.sym} 9620 990 0 0 {name=l426 lab=vss}
+C {devices/lab_pin.sym} 9620 990 0 0 {name=l426 lab=ks}
 C {devices/lab_pin.sym} 9620 960 0 0 {name=l427 lab=vss}
 T {about 0.5 uA like M65, a trough of 0.2 us lowers f by about 3 mV} 9640 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 9600 1120 0 0 {name=M94 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 9620 1090 0 0 {name=l428 lab=ks}
+C {devices/lab_pin.sym} 9580 1120 0 0 {name=l429 lab=keep}
+C {devices/lab_pin.sym} 9620 1150 0 0 {name=l430 lab=vss}
+C {devices/lab_pin.sym} 9620 1120 0 0 {name=l431 lab=vss}
+T {switch, no current in kd while the keeper rests} 9640 1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 9600 1280 0 0 {name=M95 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 9620 1250 0 0 {name=l432 lab=kd}
+C {devices/lab_pin.sym} 9580 1280 0 0 {name=l433 lab=yd}
+C {devices/lab_pin.sym} 9620 1310 0 0 {name=l434 lab=z}
+C {devices/lab_pin.sym} 9620 1280 0 0 {name=l435 lab=vss}
+T {holds kd on z while the keeper rests, so M92 sees no drain voltage and leaks nothing into f} 9640 1260 0 0 0.2 0.2 {}
