@@ -505,3 +505,126 @@ the clock can fall inside a register's recovery window, so some registers leave 
 before the others, for example the tm synchroniser before en. A two-register synchroniser now
 asserts the internal reset with rst_n and releases it on the second clock after rst_n rises. The
 sequencer bench's reference model releases two clocks late too.
+
+Cancellation lost after a load release
+--------------------------------------
+The release_burst bench runs 20 mVpp at 1 MHz on vin through a 20 to 10 mA release, once with a
+1 us edge and once as a 100 us ramp, each from an operating point at 20 mA, and reads the
+rejection 3 to 8 us and 50 to 55 us after the load reaches 10 mA. On commit ab2a5db it read
+19.4 dB in both windows after the edge at ss_hot, and 19.4 dB in the first window after the ramp
+(drawn core extracted). The gate window's up pull raises gf within the edge, so the sense current
+halves, while f still holds the dc sink at its 20 mA current. The sink then takes the whole sense
+current, sn falls, the follower pulls z down onto sn, and Md and Mi stay off until f has
+discharged through 20 Mohm. The coupling window only acts when z rises above f.
+
+f is now joined down to z (M71) while up is high and for about 1 us after, timed by a 0.4 pF node
+(hold) refilled by one unit of pd. By then gf is within the gate window of g, so the sense current
+is set, and f leaves the join where Md carries its share. During the join the coupling filter is
+bypassed and the cancellation is off, so the join must end well before the first window.
+
+=========  ============================  ============================
+corner     edge, early and late (dB)     ramp, early and late (dB)
+=========  ============================  ============================
+tt         34.9, 34.9 / 35.4, 37.7       36.3, 35.3 / 34.6, 35.3
+ss_cold    30.8, 38.4 / 33.2, 34.3       32.7, 34.0 / 32.7, 34.6
+ss_hot     19.4, 19.4 / 37.8, 39.8       19.4, 35.5 / 29.6, 32.1
+ff_cold    38.7, 36.1 / 35.1, 35.5       38.7, 35.8 / 35.1, 35.6
+ff_hot     32.8, 32.8 / 36.7, 37.3       32.8, 37.5 / 35.2, 36.0
+=========  ============================  ============================
+
+Each cell gives commit ab2a5db, then the design after the change (release_burst bench, drawn
+core extracted). The later figures are from commit f27e368 at tt, ss_cold and ss_hot and from
+commit 8dec101 at ff_cold and ff_hot, which differ only in the keeper's switch of the next note.
+
+Running the sense sinks as a diode (z on sn, see the next note) during every join was tried and
+not kept. It let the overdriven sense device drive vout through the injector on the 20 to 0.1 mA
+edge, and the load_step bench at ss_hot read 194.5 mV of overshoot with ringing, against 108.0 mV
+with the join alone.
+
+The bench takes 216 us of transient at a 20 ns maximum step. At 2 ns the step_burst bench at tt
+read 39.14 dB, and 39.38 dB at 20 ns, in a quarter of the time. A release_burst run took 1 min
+19 s at ss_hot on a lightly loaded machine (commit 5d6796a) and up to about 4 min with the machine fully loaded.
+
+Burst rejection after wake-up
+-----------------------------
+The burst bench read 29.1 dB at tt, 27.7 at ss_cold, 15.3 at ss_hot, 29.1 at ff_cold and 38.8 at
+ff_hot (commit ab2a5db, drawn core extracted). A scratch copy of the bench with the inner nodes
+probed (5 ns step, tt and ss_hot) showed the cause. trk ends about 1.1 us after en, when vb is at
+0.46 V (tt) and vbc, behind R5, at 0.27 V, so the sense sinks are still off and sn sits at vin.
+z then rises on the follower's 3 uA, and the coupling window joins f to it, so f rises with z to
+0.80 V at tt and 0.90 V at ss_hot, against 0.54 V at the dc point. When vbc comes up, 5 to 7 us
+after en, the dc sink on that f takes more than the whole sense current, and z collapses onto sn
+while f decays through 20 Mohm. Before the windows f stayed where the bypass had left it, so the
+coupling window turned a slow start into a lost one (design review, finding 15).
+
+Four changes in ffrc bring the cancellation up within the wake state and keep it up:
+
+1. While trk is high, vb is fed by 16 more units like M12 and held by 16 more units like M13, so
+   it reaches its final value (0.87 V at ss_hot) within the wake state, and R5 is bypassed.
+   Single wide devices in place of the units left vb at 0.76 V, because the narrow M12 and M13
+   do not scale with width.
+2. While trk is high and about 1 us after, z is joined to sn. Md and the dc sink then form one
+   cascoded diode, so z follows the sense current in both directions instead of rising on 3 uA
+   into 33 pF, and f follows z through the join of the previous note, which trk now also starts.
+3. The gate filter bypass is held for the same 1 us past trk (M85, M86), while the amplifier
+   leaves its boost and Vout settles.
+4. An Md keeper, a third output of the coupling window's pair set at about 50 mV with z below f,
+   sinks 0.5 uA from f while it trips, so each deep trough of z lowers f by a few millivolts.
+
+Md carries 1/33 of the sense current, so 1 mV on f, 3 % of the dc sink in weak inversion, takes
+all of its bias. Without the keeper the joins left f at 0.5397 V at ss_hot against 0.5387 V at
+the dc point, and the 1 MHz ripple then cut Md off in every falling half period. The follower
+pulls z down hard and raises it on 3 uA only, so z was pumped down onto sn and stayed there. With
+the keeper, z is back within a few periods.
+
+Steps of the fix that were run on the way (scratch copy of the burst bench, rejection 3 to 8 us
+after en):
+
+==================================================  ==========  ==========
+design                                              tt (dB)     ss_hot (dB)
+==================================================  ==========  ==========
+ab2a5db                                             29.1        15.3
+precharge of vb and z, single wide devices          35.0        19.5
+precharge of vb from units                                      19.6
+join and diode held 1 us past trk                               22.4
+gate filter bypass held 1 us past trk (3806bad)     37.6        21.8
+keeper, diode only through wake-up (8dec101)        37.6        61.7
+==================================================  ==========  ==========
+
+The last row is the burst bench itself. The 3 to 8 us window at ss_hot holds a step of Mi's dc
+current when the keeper acts, whose own 1 MHz part happens to oppose the ripple, since the
+rejection over single periods reads 43.7, 30.2, 43.5, 43.0 and 43.1 dB from 3.2 us on. Burst
+rejection after the change (burst bench, drawn core extracted) is 37.6 dB at tt, 40.0 at ss_cold,
+43.5 at ss_hot, 36.7 at ff_cold and 38.6 at ff_hot.
+
+Everything added that acts while trk is high leaves the operating point where it is, because the
+precharge scales with the bias it speeds up and the diode carries the same current as the
+follower. In a scratch copy of the macro with trk and trk_b forced to 0, 25, 50, 75 and 100 % of
+vin, the operating point put Vout between 1.4998 and 1.5093 V at tt, ss_hot and ff_cold, at 0.1
+and 10 mA (commit f27e368). The benches run for these notes fell back to a transient operating
+point at ff_cold (load_step, step_burst, psrr, filter_leakage) and once at ss_cold (release_burst),
+as the psrr and release_burst benches already did at ff_cold on commit ab2a5db.
+
+Other rows after the change (drawn core extracted, commit 8dec101 unless named):
+
+===========================  ======  =======  ======  =======  ======
+figure                       tt      ss_cold  ss_hot  ff_cold  ff_hot
+===========================  ======  =======  ======  =======  ======
+psrr_1mhz_db, ab2a5db        37.07   38.14    43.60   36.47    37.82
+psrr_1mhz_db                 37.08   38.16    43.97   36.47    37.88
+psrr_10khz_db, ab2a5db       70.41   63.38    63.03   70.51    70.25
+psrr_10khz_db                70.40   63.38    63.05   70.51    70.27
+step_burst_psrr_db           39.5    44.2     32.2    37.7     40.1
+overshoot_mv (load_step)     75.9    68.0     108.0   57.2     108.0
+undershoot_mv (load_step)    86.1    70.2     141.9   58.2     137.8
+t_wake_us                    0.98    1.08     1.23    0.78     0.92
+===========================  ======  =======  ======  =======  ======
+
+pg did not fall on either load-step edge at any corner. The 10 kHz figures at tt and ff_cold are
+0.002 and 0.003 dB under those of ab2a5db, within the solver's tolerance. The iq bench reads
+119.9 uA at tt against 108.3 uA on ab2a5db. The lowest rejection from 100 Hz to 100 MHz at
+10 mA (psrr bench) is 0.1 dB lower at every corner (-2.17 against -2.03 dB at tt). The
+filter_leakage bench puts f 0.24 to 0.44 mV under z at ss_hot and ff_hot, against at most
+0.05 mV on ab2a5db, which raises Md's bias by about 1 % of the sense current. Removing M71 or M92
+alone from a scratch netlist halved it, and holding M92's source on z while the keeper rests
+(commit f27e368) took it from 0.41 to 0.29 mV at ff_hot. gf stays within 0.18 mV of g.
