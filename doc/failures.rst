@@ -528,13 +528,12 @@ corner     edge, early and late (dB)     ramp, early and late (dB)
 tt         34.9, 34.9 / 35.4, 37.7       36.3, 35.3 / 34.6, 35.3
 ss_cold    30.8, 38.4 / 33.2, 34.3       32.7, 34.0 / 32.7, 34.6
 ss_hot     19.4, 19.4 / 37.8, 39.8       19.4, 35.5 / 29.6, 32.1
-ff_cold    38.7, 36.1 / 35.1, 35.5       38.7, 35.8 / 35.1, 35.6
-ff_hot     32.8, 32.8 / 36.7, 37.3       32.8, 37.5 / 35.2, 36.0
+ff_cold    38.7, 36.1 / 36.3, 35.9       38.7, 35.8 / 35.0, 36.0
+ff_hot     32.8, 32.8 / 37.0, 37.6       32.8, 37.5 / 35.0, 39.5
 =========  ============================  ============================
 
-Each cell gives commit ab2a5db, then the design after the change (release_burst bench, drawn
-core extracted). The later figures are from commit f27e368 at tt, ss_cold and ss_hot and from
-commit 8dec101 at ff_cold and ff_hot, which differ only in the keeper's switch of the next note.
+Each cell gives commit ab2a5db, then commit f27e368, which holds the changes of this note and the
+next (release_burst bench, drawn core extracted).
 
 Running the sense sinks as a diode (z on sn, see the next note) during every join was tried and
 not kept. It let the overdriven sense device drive vout through the injector on the 20 to 0.1 mA
@@ -594,16 +593,18 @@ keeper, diode only through wake-up (8dec101)        37.6        61.7
 The last row is the burst bench itself. The 3 to 8 us window at ss_hot holds a step of Mi's dc
 current when the keeper acts, whose own 1 MHz part happens to oppose the ripple, since the
 rejection over single periods reads 43.7, 30.2, 43.5, 43.0 and 43.1 dB from 3.2 us on. Burst
-rejection after the change (burst bench, drawn core extracted) is 37.6 dB at tt, 40.0 at ss_cold,
-43.5 at ss_hot, 36.7 at ff_cold and 38.6 at ff_hot.
+rejection on commit f27e368 (burst bench, drawn core extracted) is 37.6 dB at tt, 40.0 at
+ss_cold, 43.5 at ss_hot, 36.7 at ff_cold and 39.0 at ff_hot.
 
 Everything added that acts while trk is high leaves the operating point where it is, because the
 precharge scales with the bias it speeds up and the diode carries the same current as the
 follower. In a scratch copy of the macro with trk and trk_b forced to 0, 25, 50, 75 and 100 % of
 vin, the operating point put Vout between 1.4998 and 1.5093 V at tt, ss_hot and ff_cold, at 0.1
-and 10 mA (commit f27e368). The benches run for these notes fell back to a transient operating
-point at ff_cold (load_step, step_burst, psrr, filter_leakage) and once at ss_cold (release_burst),
-as the psrr and release_burst benches already did at ff_cold on commit ab2a5db.
+and 10 mA (commit f27e368). Of the benches run on commit f27e368 (burst and release_burst at
+every corner, load_step at ss_hot and ff_hot, iq, wake and step_burst at tt or ss_hot) only
+release_burst at ff_cold fell back to a transient operating point, as it did on commit ab2a5db.
+On commit 8dec101 the load_step, step_burst, psrr and filter_leakage benches fell back at
+ff_cold, as the psrr bench did there on ab2a5db, and release_burst once at ss_cold.
 
 Other rows after the change (drawn core extracted, commit 8dec101 unless named):
 
@@ -620,9 +621,16 @@ undershoot_mv (load_step)    86.1    70.2     141.9   58.2     137.8
 t_wake_us                    0.98    1.08     1.23    0.78     0.92
 ===========================  ======  =======  ======  =======  ======
 
-pg did not fall on either load-step edge at any corner. The 10 kHz figures at tt and ff_cold are
-0.002 and 0.003 dB under those of ab2a5db, within the solver's tolerance. The iq bench reads
-119.9 uA at tt against 108.3 uA on ab2a5db. The lowest rejection from 100 Hz to 100 MHz at
+On commit f27e368 the load_step bench reads 108.0 and 108.4 mV of overshoot and 142.0 and
+137.8 mV of undershoot at ss_hot and ff_hot, step_burst 32.1 dB at ss_hot, and wake 0.98 and
+1.23 us at tt and ss_hot. pg did not fall on either load-step edge at any corner. The 10 kHz
+figures at tt and ff_cold are 0.002 and 0.003 dB under those of ab2a5db, within the solver's
+tolerance. The iq bench reads 119.7 uA at tt (f27e368) against 108.3 uA on ab2a5db. In a scratch
+copy of the iq bench with probes, the keeper acts once near the end of wake-up at no load and
+leaves f about 4 mV low, and z still sits 55 to 67 mV above f from 4 to 30 us, so Md and Mi carry
+several times their share while f recovers through 20 Mohm. That is the likely cause of the
+rise, though Mi's current was not probed. A keeper of about 0.27 uA (L 15 um) read 115.6 uA, with 35.3 dB
+of burst rejection at ss_hot, and was not kept. The lowest rejection from 100 Hz to 100 MHz at
 10 mA (psrr bench) is 0.1 dB lower at every corner (-2.17 against -2.03 dB at tt). The
 filter_leakage bench puts f 0.24 to 0.44 mV under z at ss_hot and ff_hot, against at most
 0.05 mV on ab2a5db, which raises Md's bias by about 1 % of the sense current. Removing M71 or M92
