@@ -456,3 +456,189 @@ C {devices/lab_pin.sym} 6380 1440 0 0 {name=l313 lab=pd}
 C {devices/lab_pin.sym} 6420 1410 0 0 {name=l314 lab=vin}
 C {devices/lab_pin.sym} 6420 1440 0 0 {name=l315 lab=vin}
 T {local diode, one unit, so that the 14 window units do not load pbias and move the 1 MHz rejection} 6440 1420 0 0 0.2 0.2 {}
+T {coupling filter release, f joined to z while the gate window raises gf or trk is high, and about 1 us after} 7200 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 7200 0 0 0 {name=M67 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 7220 -30 0 0 {name=l316 lab=hold}
+C {devices/lab_pin.sym} 7180 0 0 0 {name=l317 lab=up}
+C {devices/lab_pin.sym} 7220 30 0 0 {name=l318 lab=vss}
+C {devices/lab_pin.sym} 7220 0 0 0 {name=l319 lab=vss}
+T {empties hold while up is high} 7240 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 7200 160 0 0 {name=M68 L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 7220 190 0 0 {name=l320 lab=hold}
+C {devices/lab_pin.sym} 7180 160 0 0 {name=l321 lab=pd}
+C {devices/lab_pin.sym} 7220 130 0 0 {name=l322 lab=vin}
+C {devices/lab_pin.sym} 7220 160 0 0 {name=l323 lab=vin}
+T {one unit of pd, about 0.5 uA, refills hold} 7240 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 7200 320 0 0 {name=C3 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 7200 290 0 0 {name=l324 lab=hold}
+C {devices/lab_pin.sym} 7200 350 0 0 {name=l325 lab=vss}
+T {about 0.4 pF, so the join outlasts up or trk by about 1 us} 7240 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 7200 480 0 0 {name=M69 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 7220 510 0 0 {name=l326 lab=rejoin}
+C {devices/lab_pin.sym} 7180 480 0 0 {name=l327 lab=hold}
+C {devices/lab_pin.sym} 7220 450 0 0 {name=l328 lab=vin}
+C {devices/lab_pin.sym} 7220 480 0 0 {name=l329 lab=vin}
+T {inverter} 7240 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 7200 640 0 0 {name=M70 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 7220 610 0 0 {name=l330 lab=rejoin}
+C {devices/lab_pin.sym} 7180 640 0 0 {name=l331 lab=hold}
+C {devices/lab_pin.sym} 7220 670 0 0 {name=l332 lab=vss}
+C {devices/lab_pin.sym} 7220 640 0 0 {name=l333 lab=vss}
+T {inverter} 7240 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 7200 800 0 0 {name=M71 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 7220 770 0 0 {name=l334 lab=f}
+C {devices/lab_pin.sym} 7180 800 0 0 {name=l335 lab=rejoin}
+C {devices/lab_pin.sym} 7220 830 0 0 {name=l336 lab=z}
+C {devices/lab_pin.sym} 7220 800 0 0 {name=l337 lab=vss}
+T {joins f down to z, so the dc sink follows a falling sense current and Md stays on} 7240 780 0 0 0.2 0.2 {}
+T {wake-up precharge, the cascode bias and the injector gate come up while trk is high} 8000 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 8000 0 0 0 {name=M72[15:0] L=2 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8020 30 0 0 {name=l338 lab=vbp}
+C {devices/lab_pin.sym} 7980 0 0 0 {name=l339 lab=pbias}
+C {devices/lab_pin.sym} 8020 -30 0 0 {name=l340 lab=vin}
+C {devices/lab_pin.sym} 8020 0 0 0 {name=l341 lab=vin}
+T {sixteen units like M12, about 32 uA, off with pbias while en is low} 8040 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 8000 160 0 0 {name=M73 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8020 190 0 0 {name=l342 lab=vb}
+C {devices/lab_pin.sym} 7980 160 0 0 {name=l343 lab=trk_b}
+C {devices/lab_pin.sym} 8020 130 0 0 {name=l344 lab=vbp}
+C {devices/lab_pin.sym} 8020 160 0 0 {name=l345 lab=vin}
+T {switch} 8040 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 8000 320 0 0 {name=M74 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8020 290 0 0 {name=l346 lab=vb}
+C {devices/lab_pin.sym} 7980 320 0 0 {name=l347 lab=trk}
+C {devices/lab_pin.sym} 8020 350 0 0 {name=l348 lab=vbd}
+C {devices/lab_pin.sym} 8020 320 0 0 {name=l349 lab=vss}
+T {switch} 8040 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 8000 480 0 0 {name=M75[15:0] L=4 W=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8020 450 0 0 {name=l350 lab=vbd}
+C {devices/lab_pin.sym} 7980 480 0 0 {name=l351 lab=vb}
+C {devices/lab_pin.sym} 8020 510 0 0 {name=l352 lab=vss}
+C {devices/lab_pin.sym} 8020 480 0 0 {name=l353 lab=vss}
+T {sixteen units like M13, so vb settles during wake-up where it stays after} 8040 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 8000 640 0 0 {name=M76 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8020 610 0 0 {name=l354 lab=vb}
+C {devices/lab_pin.sym} 7980 640 0 0 {name=l355 lab=trk}
+C {devices/lab_pin.sym} 8020 670 0 0 {name=l356 lab=vbc}
+C {devices/lab_pin.sym} 8020 640 0 0 {name=l357 lab=vss}
+T {bypasses R5 during wake-up} 8040 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 8000 800 0 0 {name=M77 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8020 770 0 0 {name=l358 lab=z}
+C {devices/lab_pin.sym} 7980 800 0 0 {name=l359 lab=settle}
+C {devices/lab_pin.sym} 8020 830 0 0 {name=l360 lab=sn}
+C {devices/lab_pin.sym} 8020 800 0 0 {name=l361 lab=vss}
+T {z on sn makes Md and the dc sink one cascoded diode through wake-up, so z follows the sense current both ways and settles where the follower holds it after, never after a release, when the diode would let the overdriven sense device drive vout} 8040 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 8000 960 0 0 {name=M78 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8020 930 0 0 {name=l362 lab=hold}
+C {devices/lab_pin.sym} 7980 960 0 0 {name=l363 lab=trk}
+C {devices/lab_pin.sym} 8020 990 0 0 {name=l364 lab=vss}
+C {devices/lab_pin.sym} 8020 960 0 0 {name=l365 lab=vss}
+T {empties hold while trk is high, so the join carries f through the settling after wake-up} 8040 940 0 0 0.2 0.2 {}
+T {gate filter bypass held about 1 us past trk, while the amplifier leaves its boost} 8800 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 8800 0 0 0 {name=M79 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8820 -30 0 0 {name=l366 lab=wake}
+C {devices/lab_pin.sym} 8780 0 0 0 {name=l367 lab=trk}
+C {devices/lab_pin.sym} 8820 30 0 0 {name=l368 lab=vss}
+C {devices/lab_pin.sym} 8820 0 0 0 {name=l369 lab=vss}
+T {empties wake while trk is high} 8840 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 8800 160 0 0 {name=M80 L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8820 190 0 0 {name=l370 lab=wake}
+C {devices/lab_pin.sym} 8780 160 0 0 {name=l371 lab=pd}
+C {devices/lab_pin.sym} 8820 130 0 0 {name=l372 lab=vin}
+C {devices/lab_pin.sym} 8820 160 0 0 {name=l373 lab=vin}
+T {one unit of pd refills wake} 8840 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 8800 320 0 0 {name=C4 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 8800 290 0 0 {name=l374 lab=wake}
+C {devices/lab_pin.sym} 8800 350 0 0 {name=l375 lab=vss}
+T {about 0.4 pF, matched to C3} 8840 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 8800 480 0 0 {name=M81 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8820 510 0 0 {name=l376 lab=settle}
+C {devices/lab_pin.sym} 8780 480 0 0 {name=l377 lab=wake}
+C {devices/lab_pin.sym} 8820 450 0 0 {name=l378 lab=vin}
+C {devices/lab_pin.sym} 8820 480 0 0 {name=l379 lab=vin}
+T {inverter} 8840 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 8800 640 0 0 {name=M82 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8820 610 0 0 {name=l380 lab=settle}
+C {devices/lab_pin.sym} 8780 640 0 0 {name=l381 lab=wake}
+C {devices/lab_pin.sym} 8820 670 0 0 {name=l382 lab=vss}
+C {devices/lab_pin.sym} 8820 640 0 0 {name=l383 lab=vss}
+T {inverter} 8840 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 8800 800 0 0 {name=M83 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8820 830 0 0 {name=l384 lab=settle_b}
+C {devices/lab_pin.sym} 8780 800 0 0 {name=l385 lab=settle}
+C {devices/lab_pin.sym} 8820 770 0 0 {name=l386 lab=vin}
+C {devices/lab_pin.sym} 8820 800 0 0 {name=l387 lab=vin}
+T {inverter} 8840 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 8800 960 0 0 {name=M84 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8820 930 0 0 {name=l388 lab=settle_b}
+C {devices/lab_pin.sym} 8780 960 0 0 {name=l389 lab=settle}
+C {devices/lab_pin.sym} 8820 990 0 0 {name=l390 lab=vss}
+C {devices/lab_pin.sym} 8820 960 0 0 {name=l391 lab=vss}
+T {inverter} 8840 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 8800 1120 0 0 {name=M85 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8820 1090 0 0 {name=l392 lab=g}
+C {devices/lab_pin.sym} 8780 1120 0 0 {name=l393 lab=settle}
+C {devices/lab_pin.sym} 8820 1150 0 0 {name=l394 lab=gf}
+C {devices/lab_pin.sym} 8820 1120 0 0 {name=l395 lab=vss}
+T {gf on g, like M1} 8840 1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 8800 1280 0 0 {name=M86 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8820 1310 0 0 {name=l396 lab=g}
+C {devices/lab_pin.sym} 8780 1280 0 0 {name=l397 lab=settle_b}
+C {devices/lab_pin.sym} 8820 1250 0 0 {name=l398 lab=gf}
+C {devices/lab_pin.sym} 8820 1280 0 0 {name=l399 lab=vin}
+T {p side, like M2} 8840 1260 0 0 0.2 0.2 {}
+T {Md keeper, f lowered a few mV whenever z dips about 50 mV below it, so Md never clips on the ripple} 9600 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 9600 0 0 0 {name=M87[1:0] L=4 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 9620 -30 0 0 {name=l400 lab=yd}
+C {devices/lab_pin.sym} 9580 0 0 0 {name=l401 lab=db1}
+C {devices/lab_pin.sym} 9620 30 0 0 {name=l402 lab=vss}
+C {devices/lab_pin.sym} 9620 0 0 0 {name=l403 lab=vss}
+T {two copies of the z half} 9640 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 9600 160 0 0 {name=M88[4:0] L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 9620 190 0 0 {name=l404 lab=yd}
+C {devices/lab_pin.sym} 9580 160 0 0 {name=l405 lab=pd}
+C {devices/lab_pin.sym} 9620 130 0 0 {name=l406 lab=vin}
+C {devices/lab_pin.sym} 9620 160 0 0 {name=l407 lab=vin}
+T {five units, yd falls once the z half carries 5/8 of the tail} 9640 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 9600 320 0 0 {name=M89 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 9620 350 0 0 {name=l408 lab=yd}
+C {devices/lab_pin.sym} 9580 320 0 0 {name=l409 lab=trk_b}
+C {devices/lab_pin.sym} 9620 290 0 0 {name=l410 lab=vin}
+C {devices/lab_pin.sym} 9620 320 0 0 {name=l411 lab=vin}
+T {yd held high during wake-up} 9640 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 9600 480 0 0 {name=M90 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 9620 510 0 0 {name=l412 lab=keep}
+C {devices/lab_pin.sym} 9580 480 0 0 {name=l413 lab=yd}
+C {devices/lab_pin.sym} 9620 450 0 0 {name=l414 lab=vin}
+C {devices/lab_pin.sym} 9620 480 0 0 {name=l415 lab=vin}
+T {inverter} 9640 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 9600 640 0 0 {name=M91 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 9620 610 0 0 {name=l416 lab=keep}
+C {devices/lab_pin.sym} 9580 640 0 0 {name=l417 lab=yd}
+C {devices/lab_pin.sym} 9620 670 0 0 {name=l418 lab=vss}
+C {devices/lab_pin.sym} 9620 640 0 0 {name=l419 lab=vss}
+T {inverter} 9640 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 9600 800 0 0 {name=M92 L=4 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 9620 770 0 0 {name=l420 lab=f}
+C {devices/lab_pin.sym} 9580 800 0 0 {name=l421 lab=keep}
+C {devices/lab_pin.sym} 9620 830 0 0 {name=l422 lab=kd}
+C {devices/lab_pin.sym} 9620 800 0 0 {name=l423 lab=vss}
+T {switch} 9640 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 9600 960 0 0 {name=M93 L=8 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 9620 930 0 0 {name=l424 lab=kd}
+C {devices/lab_pin.sym} 9580 960 0 0 {name=l425 lab=nbias}
+C {devices/lab_pin.sym} 9620 990 0 0 {name=l426 lab=ks}
+C {devices/lab_pin.sym} 9620 960 0 0 {name=l427 lab=vss}
+T {about 0.5 uA like M65, a trough of 0.2 us lowers f by about 3 mV} 9640 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 9600 1120 0 0 {name=M94 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 9620 1090 0 0 {name=l428 lab=ks}
+C {devices/lab_pin.sym} 9580 1120 0 0 {name=l429 lab=keep}
+C {devices/lab_pin.sym} 9620 1150 0 0 {name=l430 lab=vss}
+C {devices/lab_pin.sym} 9620 1120 0 0 {name=l431 lab=vss}
+T {switch, no current in kd while the keeper rests} 9640 1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 9600 1280 0 0 {name=M95 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 9620 1250 0 0 {name=l432 lab=kd}
+C {devices/lab_pin.sym} 9580 1280 0 0 {name=l433 lab=yd}
+C {devices/lab_pin.sym} 9620 1310 0 0 {name=l434 lab=z}
+C {devices/lab_pin.sym} 9620 1280 0 0 {name=l435 lab=vss}
+T {holds kd on z while the keeper rests, so M92 sees no drain voltage and leaks nothing into f} 9640 1260 0 0 0.2 0.2 {}
