@@ -1,4 +1,4 @@
-dropout at 20 mA, vin swept down
+dropout at 20 mA, vin bisected
 .include $ROOT/benches/fixture.spice
 .include $ROOT/spice/moire_rail.spice
 
@@ -10,12 +10,42 @@ iload vout 0 20m
 
 .control
 save v(vin) v(vout)
-dc vsupply 1.45 1.95 2m
-let headroom = v(vin) - v(vout)
-let vout_nominal = v(vout)[length(v(vout)) - 1]
-let falling_limit = 0.99 * vout_nominal
-meas dc dropout_volts find headroom when v(vout)=falling_limit cross=last
-let dropout = 1000 * dropout_volts
+
+* the supply is bisected in operating points, since at the fast cold corners every point of a dc sweep
+* falls back to the pseudo-transient and 251 points ran for more than 9 minutes
+alter @vsupply[dc] = 1.95
+op
+let limit = 0.99 * v(vout)
+set limit = "$&limit"
+let vin_now = v(vin)
+set in_high = "$&vin_now"
+
+alter @vsupply[dc] = 1.6
+op
+let vin_now = v(vin)
+set in_low = "$&vin_now"
+if v(vout) >= $limit
+  echo "error: vout still regulates at the bottom of the range"
+end
+
+* nine halvings leave the supply within 0.7 mV
+set low = 1.6
+set high = 1.95
+repeat 9
+  let halfway = ($low + $high) / 2
+  set middle = "$&halfway"
+  alter @vsupply[dc] = $middle
+  op
+  let vin_now = v(vin)
+  if v(vout) < $limit
+    set low = "$middle"
+    set in_low = "$&vin_now"
+  else
+    set high = "$middle"
+    set in_high = "$&vin_now"
+  end
+end
+let dropout = 1000 * (($in_low + $in_high) / 2 - $limit)
 echo "dropout_mv = $&dropout"
 .endc
 .end

@@ -364,13 +364,13 @@ C {devices/lab_pin.sym} 5600 290 0 0 {name=l253 lab=tb1}
 C {devices/lab_pin.sym} 5600 350 0 0 {name=l254 lab=tb2}
 C {devices/lab_pin.sym} 5580 320 0 0 {name=l255 lab=vin}
 T {80 um, about 76 kohm of degeneration, widens the window to about 0.1 V, past the 25 to 55 mV of ripple on z} 5640 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5600 480 0 0 {name=M52 L=1 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5600 480 0 0 {name=M52 L=0.5 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 5620 510 0 0 {name=l256 lab=db1}
 C {devices/lab_pin.sym} 5580 480 0 0 {name=l257 lab=z}
 C {devices/lab_pin.sym} 5620 450 0 0 {name=l258 lab=tb1}
 C {devices/lab_pin.sym} 5620 480 0 0 {name=l259 lab=tb1}
-T {window pair, lvt for headroom with z near 0.3 V, own well} 5640 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5600 640 0 0 {name=M53 L=1 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {window pair, lvt for headroom with z near 0.3 V, own well, small so that its gate adds little to the injector gate z} 5640 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5600 640 0 0 {name=M53 L=0.5 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 5620 670 0 0 {name=l260 lab=db2}
 C {devices/lab_pin.sym} 5580 640 0 0 {name=l261 lab=f}
 C {devices/lab_pin.sym} 5620 610 0 0 {name=l262 lab=tb2}
