@@ -20,18 +20,11 @@ set limit = "$&limit"
 let vin_now = v(vin)
 set in_high = "$&vin_now"
 
-alter @vsupply[dc] = 1.6
-op
-let vin_now = v(vin)
-set in_low = "$&vin_now"
-if v(vout) >= $limit
-  echo "error: vout still regulates at the bottom of the range"
-end
-
-* nine halvings leave the supply within 0.7 mV
-set low = 1.6
+* ten halvings of 1.45 to 1.95 V leave the supply within 0.5 mV, and a bracket with no
+* point below the limit leaves in_low unset, so the bench then gives no figure
+set low = 1.45
 set high = 1.95
-repeat 9
+repeat 10
   let halfway = ($low + $high) / 2
   set middle = "$&halfway"
   alter @vsupply[dc] = $middle
