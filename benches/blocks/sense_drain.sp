@@ -38,7 +38,7 @@ egate g 0 vol='v(vin) - min(max(v(vsg), 0.2), 1.8) - v(gtest)'
 vgtest gtest 0 dc 0 ac 0
 gsg 0 vsg cur='iload - i(vload)'
 csg vsg 0 1
-rsg vsg 0 1g
+rsg vsg 0 1meg
 
 * output held by the bench, injector current read on vinjector
 vload vout 0 dc 1.5

@@ -51,16 +51,18 @@ xinjector vin 0 vout sn z f vb vbc pbias injector
 .control
 save v(z) v(f) v(xffrc.join) v(xffrc.join_b)
 
-* ripple of z above f over five whole periods, after the first four
+* ripple of z over five whole periods after the first four, read above its own mean, since f
+* settles to the mean of z over the coupling filter's 660 us and the run starts from the operating point
 tran 2n 9u
 let above = v(z) - v(f)
 meas tran above_max max above from=4u to=9u
 meas tran above_min min above from=4u to=9u
-let peak = 1000 * above_max
+meas tran above_mean avg above from=4u to=9u
 let ripple = 500 * (above_max - above_min)
+let peak = 1000 * (above_max - above_mean)
+echo "z_ripple_mv = $&ripple"
 echo "ripple_peak_mv = $&peak"
 set ripple_peak = "$&peak"
-echo "z_ripple_mv = $&ripple"
 
 * trip with f drawn down from z, to 0.05 nA of test current (about 1 mV)
 * each point of a dc sweep needs gmin stepping in this deck, so the current is bisected in eight operating points instead
