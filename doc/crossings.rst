@@ -58,16 +58,35 @@ The Cc node ripple, the rejection floor and the driver-input margin at 20 mA mis
 at the sign-off corners, where their rows are open. The other misses are the crossings' own and
 are not mended yet. Each is also listed in ``signoff/pending``.
 
-- At ss_cold_lowrc the sense_drain bench settled with 2.77 mA in the sense device and 1.41 mA of
-  injector bias, against about 0.66 mA and 0.33 mA at the other corners, and read 4.19 %. It has
-  not been checked whether this is another false operating point of the bench or a real state
-  of the block.
-- At ff_hot_lowvin the sense drain ripple is 1.14 % and the injector gain error 3.19 %, the corner
-  where the drain servo has the least gain at 1 MHz (30.9 dB) and where the injector row is
-  already open at ff_hot.
-- At ff_cold_highrc the dropout bench was still running after 9 minutes, and its ngspice run was
-  stopped so that the other cases could finish. It has no figure, and dropout is specified only
-  at the slow corner and 125 C. The driver's largest current was reached at ss_cold_lowrc and
-  ss_hot_lowrc (dropout 169 and 175 mV).
+- At ff_hot_lowvin the sense drain ripple is 1.14 %, the corner where the drain servo has the
+  least gain at 1 MHz (30.9 dB).
 - At ff_cold_highrc the 1 MHz rejection is 33.3 dB, and its mismatch sample 13 reads 8.1 dB, the
   same false operating point of the wake latch that the sign-off run shows at ff_cold.
+
+Reruns
+------
+
+Three cases of the run above were run again alone, each with ``signoff sim`` of its crossings
+configuration at one corner, for example
+``signoff sim crossings/moire_rail_crossings.toml sense_drain --corner ss_cold_lowrc``.
+
+At ss_cold_lowrc the sense_drain bench's 4.19 % came from a false operating point of the bench.
+Newton, gmin and source stepping failed there, and the pseudo-transient that followed cannot move
+the bench's 1 F integrator in its 5 ms. It left the integrator at 6.7 V, past its 1.8 V clamp, so
+the pass gate sat at -51 mV and vload carried 39.6 mA instead of 10 mA. With 1 Mohm in place of
+1 Gohm across the integrator, gmin stepping settles it (9.999 mA in vload), and the bench reads
+0.33 % with 657 uA in the sense device and 323 uA of injector bias (commit d36d668). At the five
+sign-off corners it reads 0.31 to 0.98 %, as before.
+
+At ff_cold_highrc the dropout bench's dc sweep fell back to the pseudo-transient at every point,
+about 45 s each, and 251 points could not finish. The bench now bisects the supply between
+1.45 and 1.95 V in ten operating points after one at 1.95 V. At ff_cold_highrc it reads 145.0 mV
+in 3.5 minutes, with two of its eleven points from the pseudo-transient (commit 34b8849). At
+ss_hot it reads 175.2 mV in 1.5 minutes, against 175 mV from the 251-point sweep in the sign-off
+run of commit c45bad5.
+
+At ff_hot_lowvin the injector bench read 3.19 % in the run above. With the coupling window's
+input pair cut to a quarter of its gate area (see the design failure notes) it reads 2.61 %
+(commit 0d7ac9a, extracted). The sense_drain bench with its settled integrator still reads 1.14 %
+there (commit d36d668).
+

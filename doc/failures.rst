@@ -505,3 +505,91 @@ the clock can fall inside a register's recovery window, so some registers leave 
 before the others, for example the tm synchroniser before en. A two-register synchroniser now
 asserts the internal reset with rst_n and releases it on the second clock after rst_n rises. The
 sequencer bench's reference model releases two clocks late too.
+
+Injector gain, second and third attempts
+----------------------------------------
+The first attempt (half the width of the coupling window's input device) is described under
+'Injector gain and the coupling window'. Every injector figure below is from the injector bench
+at ff_hot with the drawn core extracted, and every window figure from the tracking_window bench
+(schematic, z and f at 0.45 V).
+
+The second attempt left the input device at W 8 um, L 1 um and fed its gate from z through a
+res_high_po resistor with its body on vss (scratch edits of ffrc on commit ab2a5db). The kit's model puts half of the resistor's substrate
+capacitance at each end, so the resistor loads z with capacitance of its own while it hides the
+gate at 1 MHz:
+
+==============================  ================
+series resistor                 injector gain
+==============================  ================
+none                            3.25 %
+400 um (about 0.45 Mohm)        3.25 %
+1800 um (about 2 Mohm)          3.15 %
+6000 um (about 6.7 Mohm)        2.62 %
+==============================  ================
+
+Only the 6000 um resistor meets the row, at about a quarter of the coupling filter's own
+resistor length, and it would slow the window's answer to a load step by a few microseconds.
+It was not kept. With the smaller pair below, an 1800 um resistor gave 2.71 % and lowered the
+ripple peak that the window's gate sees at ss_hot and 20 mA only from 82 to 72 mV above f
+(window_margin bench, first form, which read the peak above f from the operating point).
+
+The third attempt, kept, cuts both halves of the pair to a quarter of their gate area. W 2 um,
+L 1 um (a scratch edit on commit ab2a5db) gave 2.76 % but widened the window to 124 mV at tt and spread it over 99 to 172 mV in 20
+mismatch samples at ss_hot (sigma 17.7 mV). W 4 um, L 0.5 um keeps the old W/L, so the pair's
+weak-inversion slope and the window hardly move. Results at commit 0d7ac9a:
+
+========================================  ========  ========  ========  ========  ========
+figure                                    tt        ss_cold   ss_hot    ff_cold   ff_hot
+========================================  ========  ========  ========  ========  ========
+injector gain error (%), extracted        0.87      0.62      0.61      1.22      2.67
+coupling window (mV), schematic           106.7     96.4      116.9     98.8      130.1
+========================================  ========  ========  ========  ========  ========
+
+Over 10 mismatch samples at tt the injector gain error is 0.23 to 2.68 %, against 3.18 % at
+worst before. Over 20 mismatch samples at ss_hot the coupling window spreads from 84.4 to
+151.5 mV (sigma 16.6 mV), against 85 to 139 mV with the old pair, so its lowest sample is
+unchanged and the row's 70 mV holds. At tt, and 10 mA unless a load is given, the psrr bench
+reads 36.98 dB at 1 MHz against 37.07 dB with the old pair (37.45 against 37.61 dB at 20 mA, and
+36.54 to 37.72 dB over 20 mismatch samples against 36.63 to 37.82 dB), and the step_burst bench
+reads 39.39 dB against 39.14 dB (schematic with the drawn core extracted, commit 0d7ac9a against
+ab2a5db).
+
+Coupling window against the ripple of z at 20 mA
+------------------------------------------------
+At 20 mA the pass array runs deeper in triode, so a 20 mVpp supply ripple puts a larger ripple
+current through the sense device and onto the injector gate z, while f holds the mean of z. The
+window_margin bench (ffrc, injector and sense slice as in the sense_drain bench, 15 pass slices,
+vout held at 1.5 V, 20 mA) reads both figures in one deck, so that they come from the same
+mismatch sample. A 9 us transient with 20 mVpp at 1 MHz on vin gives the peak of z above its own
+mean over the last five periods (``ripple_peak_mv``), since f settles to that mean over the
+coupling filter's 660 us. Eight operating points then bisect a test current that draws f below
+z, and the bench reads z minus f where the window's output inverters cross (``window_trip_mv``).
+The margin is the trip less the peak.
+
+The runs were ``signoff sim signoff/moire_rail.toml window_margin --corner CORNER --samples 20``
+at commit d36d668 (schematic ffrc, sense slice and injector extracted).
+
+==========================  ==================  ==================  ====================
+corner, 20 samples          ripple peak (mV)    trip (mV)           margin (mV)
+==========================  ==================  ==================  ====================
+tt                          30.0 to 32.3        69.1 to 134.2       38.1 to 102.7
+ss_hot                      92.6 to 100.2       79.3 to 142.4       -17.2 to 45.3
+==========================  ==================  ==================  ====================
+
+At ss_hot three of the 20 samples have a trip under the ripple peak (samples 8, 19 and 1, at
+-17.2, -1.5 and -0.2 mV) and one more is within 1 mV. The peak itself barely moves with mismatch
+(sigma 2.0 mV), and the spread of the trip (sigma 17.2 mV) is that of the window. The same 20
+samples with the old input pair (W 8 um, L 1 um, the ffrc of commit ab2a5db in the same bench) read a trip of 82.4 to 130.8 mV
+(sigma 13.5 mV) and a margin of -13.3 to 34.6 mV, with four samples under 0. The smaller pair
+raises the mean margin from 13.2 to 17.8 mV and lowers the worst sample by 3.9 mV.
+
+Without mismatch the margin is 76.2 mV at tt, 45.1 mV at ss_cold, 20.4 mV at ss_hot, 77.5 mV at
+ff_cold and 94.7 mV at ff_hot (ripple peaks 30.9, 52.5, 96.1, 22.2 and 28.6 mV), and the
+coupling_window_margin row holds it above 0 at every corner.
+
+Note that the trip is a dc figure while the window pair and its inverters are slow against
+1 MHz, so a peak that passes the trip for a fraction of each period need not fire the window.
+No transient of the worst sample with f settled has been run, and it is not known whether the
+window fires, so the concern of a limit cycle at ss_hot and 20 mA (Design review, finding 14)
+stands. A mean trip near 150 mV at ss_hot would clear three sigma of the present spread, as
+would a smaller spread of the window's tail and reference units. Neither was tried here.

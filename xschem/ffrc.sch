@@ -363,7 +363,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 5600 320 0 0 {name=R15 L=80 model=res_high
 C {devices/lab_pin.sym} 5600 290 0 0 {name=l253 lab=tb1}
 C {devices/lab_pin.sym} 5600 350 0 0 {name=l254 lab=tb2}
 C {devices/lab_pin.sym} 5580 320 0 0 {name=l255 lab=vin}
-T {80 um, about 76 kohm of degeneration, widens the window to about 0.1 V, past the 25 to 55 mV of ripple on z} 5640 300 0 0 0.2 0.2 {}
+T {80 um, about 76 kohm of degeneration, widens the window to about 0.1 V, past the 1 MHz ripple on z (up to about 96 mV at 20 mA)} 5640 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5600 480 0 0 {name=M52 L=0.5 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 5620 510 0 0 {name=l256 lab=db1}
 C {devices/lab_pin.sym} 5580 480 0 0 {name=l257 lab=z}

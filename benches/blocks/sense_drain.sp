@@ -34,6 +34,8 @@ xslice15 vinslices g vout pass_slice
 * the 1 F integrator capacitor holds vsg still at every frequency of interest, and gtest
 * carries the gate filter test signal
 * vsg is clamped to 0.2 to 1.8 V: unclamped, the operating point at ff_cold found vsg near 30 V with the drawn sense slice
+* 1 Mohm, not 1 Gohm, to ground lets gmin stepping settle vsg; the pseudo-transient cannot move 1 F and
+* left vsg at 6.7 V at ss_cold_lowrc, with 40 mA in vload
 egate g 0 vol='v(vin) - min(max(v(vsg), 0.2), 1.8) - v(gtest)'
 vgtest gtest 0 dc 0 ac 0
 gsg 0 vsg cur='iload - i(vload)'
