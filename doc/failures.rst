@@ -587,9 +587,16 @@ Without mismatch the margin is 76.2 mV at tt, 45.1 mV at ss_cold, 20.4 mV at ss_
 ff_cold and 94.7 mV at ff_hot (ripple peaks 30.9, 52.5, 96.1, 22.2 and 28.6 mV), and the
 coupling_window_margin row holds it above 0 at every corner.
 
-Note that the trip is a dc figure while the window pair and its inverters are slow against
-1 MHz, so a peak that passes the trip for a fraction of each period need not fire the window.
-No transient of the worst sample with f settled has been run, and it is not known whether the
-window fires, so the concern of a limit cycle at ss_hot and 20 mA (Design review, finding 14)
-stands. A mean trip near 150 mV at ss_hot would clear three sigma of the present spread, as
-would a smaller spread of the window's tail and reference units. Neither was tried here.
+The trip is a dc figure, and a window that is slow against 1 MHz could have ridden over a peak
+that passes it for a fraction of each period. It does not. Scratch copies of the sample decks
+(commit d36d668) were run for 20 us with a test current of 0.7 nA, which stands in for a settled
+f. Over the last 5 us the mean of z sat 12 to 13 mV above f without mismatch and in sample 1,
+and 13 mV below it in sample 8. Without mismatch (peak 100.5 mV above f, trip 116.5 mV) join,
+the gate of the n side of the switch from f to z, stays under 2 mV. In sample 1 (peak 104.5 mV,
+trip 98.7 mV) and sample 8 (peak 84.9 mV, trip 79.3 mV) it reaches 1.12 V and 1.11 V at each
+ripple peak, so the switch that joins f to z closes briefly once a period. f moved by under
+1.5 mV in the run, and how far f and the injector's bias walk over the coupling filter's 660 us
+was not run. The concern of Design review, finding 14, therefore stands for part of the mismatch
+spread at ss_hot and 20 mA. A mean trip near 150 mV at ss_hot would clear three sigma of the
+present spread, as would a smaller spread of the window's tail and reference units. Neither was
+tried.
