@@ -29,11 +29,12 @@ xslice13 vin g vout pass_slice
 xslice14 vin g vout pass_slice
 xslice15 vin g vout pass_slice
 
-* gate one vsg below vin, vsg set at dc by an integrator so that vout sinks iload, as in the sense_drain bench
+* gate one vsg below vin, vsg set at dc by an integrator so that vout sinks iload, as in the sense_drain bench,
+* whose note gives the reason for 1 Mohm across it
 egate g 0 vol='v(vin) - min(max(v(vsg), 0.2), 1.8)'
 gsg 0 vsg cur='iload - i(vload)'
 csg vsg 0 1
-rsg vsg 0 1g
+rsg vsg 0 1meg
 
 vload vout 0 dc 1.5
 
