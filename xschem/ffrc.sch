@@ -587,58 +587,3 @@ C {devices/lab_pin.sym} 8780 1280 0 0 {name=l397 lab=settle_b}
 C {devices/lab_pin.sym} 8820 1250 0 0 {name=l398 lab=gf}
 C {devices/lab_pin.sym} 8820 1280 0 0 {name=l399 lab=vin}
 T {p side, like M2} 8840 1260 0 0 0.2 0.2 {}
-T {Md keeper, f lowered a few mV whenever z dips about 50 mV below it, so Md never clips on the ripple} 9600 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 9600 0 0 0 {name=M87[1:0] L=4 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 9620 -30 0 0 {name=l400 lab=yd}
-C {devices/lab_pin.sym} 9580 0 0 0 {name=l401 lab=db1}
-C {devices/lab_pin.sym} 9620 30 0 0 {name=l402 lab=vss}
-C {devices/lab_pin.sym} 9620 0 0 0 {name=l403 lab=vss}
-T {two copies of the z half} 9640 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 9600 160 0 0 {name=M88[4:0] L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 9620 190 0 0 {name=l404 lab=yd}
-C {devices/lab_pin.sym} 9580 160 0 0 {name=l405 lab=pd}
-C {devices/lab_pin.sym} 9620 130 0 0 {name=l406 lab=vin}
-C {devices/lab_pin.sym} 9620 160 0 0 {name=l407 lab=vin}
-T {five units, yd falls once the z half carries 5/8 of the tail} 9640 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 9600 320 0 0 {name=M89 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 9620 350 0 0 {name=l408 lab=yd}
-C {devices/lab_pin.sym} 9580 320 0 0 {name=l409 lab=trk_b}
-C {devices/lab_pin.sym} 9620 290 0 0 {name=l410 lab=vin}
-C {devices/lab_pin.sym} 9620 320 0 0 {name=l411 lab=vin}
-T {yd held high during wake-up} 9640 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 9600 480 0 0 {name=M90 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 9620 510 0 0 {name=l412 lab=keep}
-C {devices/lab_pin.sym} 9580 480 0 0 {name=l413 lab=yd}
-C {devices/lab_pin.sym} 9620 450 0 0 {name=l414 lab=vin}
-C {devices/lab_pin.sym} 9620 480 0 0 {name=l415 lab=vin}
-T {inverter} 9640 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 9600 640 0 0 {name=M91 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 9620 610 0 0 {name=l416 lab=keep}
-C {devices/lab_pin.sym} 9580 640 0 0 {name=l417 lab=yd}
-C {devices/lab_pin.sym} 9620 670 0 0 {name=l418 lab=vss}
-C {devices/lab_pin.sym} 9620 640 0 0 {name=l419 lab=vss}
-T {inverter} 9640 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 9600 800 0 0 {name=M92 L=4 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 9620 770 0 0 {name=l420 lab=f}
-C {devices/lab_pin.sym} 9580 800 0 0 {name=l421 lab=keep}
-C {devices/lab_pin.sym} 9620 830 0 0 {name=l422 lab=kd}
-C {devices/lab_pin.sym} 9620 800 0 0 {name=l423 lab=vss}
-T {switch} 9640 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 9600 960 0 0 {name=M93 L=8 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 9620 930 0 0 {name=l424 lab=kd}
-C {devices/lab_pin.sym} 9580 960 0 0 {name=l425 lab=nbias}
-C {devices/lab_pin.sym} 9620 990 0 0 {name=l426 lab=ks}
-C {devices/lab_pin.sym} 9620 960 0 0 {name=l427 lab=vss}
-T {about 0.5 uA like M65, a trough of 0.2 us lowers f by about 3 mV} 9640 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 9600 1120 0 0 {name=M94 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 9620 1090 0 0 {name=l428 lab=ks}
-C {devices/lab_pin.sym} 9580 1120 0 0 {name=l429 lab=keep}
-C {devices/lab_pin.sym} 9620 1150 0 0 {name=l430 lab=vss}
-C {devices/lab_pin.sym} 9620 1120 0 0 {name=l431 lab=vss}
-T {switch, no current in kd while the keeper rests} 9640 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 9600 1280 0 0 {name=M95 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 9620 1250 0 0 {name=l432 lab=kd}
-C {devices/lab_pin.sym} 9580 1280 0 0 {name=l433 lab=yd}
-C {devices/lab_pin.sym} 9620 1310 0 0 {name=l434 lab=z}
-C {devices/lab_pin.sym} 9620 1280 0 0 {name=l435 lab=vss}
-T {holds kd on z while the keeper rests, so M92 sees no drain voltage and leaks nothing into f} 9640 1260 0 0 0.2 0.2 {}
