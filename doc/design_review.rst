@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work, by reading and hand calculation only. Each finding below
 names the case that fails, the change made to the plan, and the run that covers it. Rows 13 to 15
 came from a second reading of the plan, rows 16 to 21 from a review of the schematic at five
-corners, and rows 23 and 24 from building the behavioural model and the sequencer's flow. Rows whose
-cover is marked pending wait for a part that is not built yet, and every such row is also listed in
+corners, rows 23 and 24 from building the behavioural model and the sequencer's flow, and rows 25 to
+30 from a review of the window detectors and of the macro's mode changes. Rows whose cover is marked
+pending wait for a part that is not built yet, and every such row is also listed in
 ``signoff/pending``.
 
 .. list-table::
@@ -179,9 +180,10 @@ cover is marked pending wait for a part that is not built yet, and every such ro
    * - 22
      - The window detectors added to the ripple cancellation block, which let gf follow g and f
        follow z after a load step, change the architecture.
-     - open
-     - The change has not yet had a review by readers outside the work.
-     - ``step_burst_psrr`` and ``coupling_window`` rows; listed in ``signoff/pending``.
+     - minor
+     - The detectors were read by one reviewer against the requirements and the design as built,
+       and each finding was run on transistors. Rows 25 to 27 hold the findings.
+     - ``step_burst_psrr``, ``coupling_window`` and ``coupling_window_margin`` rows.
    * - 23
      - The power-good comparators' inputs carry vin ripple onto the divider taps and the reference,
        about 0.9 % of vin on the fb tap at 1 MHz and tt with the loop broken there. The loop's gain
@@ -201,3 +203,57 @@ cover is marked pending wait for a part that is not built yet, and every such ro
      - ``logic_bench`` row (the sequencer bench releases rst_n at random phases, a quarter of them
        within 50 ps of a clock edge); ``logic_setup`` and ``logic_hold`` rows, which time the
        synchroniser's recovery and removal.
+   * - 25
+     - A load release turned the cancellation off until the coupling filter settled. At ss_hot,
+       20 to 10 mA with a 1 us edge and 20 mVpp at 1 MHz on vin, the rejection fell to 19.4 dB
+       from 1 to at least 64 us after the edge, because the dc sink kept its 20 mA current while
+       the sense current halved, and Md and Mi cut off.
+     - serious
+     - f is joined down to z while the gate window's up output acts and for about 1 us after,
+       and a keeper on a third output of the coupling window's pair lowers f while z dips about
+       50 mV below it.
+     - ``release_psrr`` and ``release_ramp_psrr`` rows (release_burst bench, 1 us edge and 100 us
+       ramp, 3 to 8 us and 50 to 55 us after the release).
+   * - 26
+     - At 20 mA the ripple of z may reach the coupling window's trip, so that the window fires on
+       the ripple itself and moves f.
+     - serious as read
+     - Not reproduced at the nominal corners, where the margin is 20 to 95 mV. Over 20 mismatch
+       samples at ss_hot three samples trip under the ripple peak (-17.2 mV at worst), and in
+       those the join closes briefly once a period. No fix yet.
+     - ``coupling_window_margin`` row (window_margin bench, 20 mA); the mismatch spread is in the
+       design failure notes and listed in ``signoff/pending``.
+   * - 27
+     - Burst rejection fell by 5 to 9 dB at tt and ff_cold when the window detectors went in, and
+       stayed at 15.3 dB at ss_hot. The wake state ended while vb and vbc were still low, so the
+       sense sinks were off, z rose on 3 uA and the coupling window dragged f up with it.
+     - minor
+     - While the wake state is set, vb is precharged by 16 more units and its filter resistor is
+       bypassed, and z is joined to sn so that Md and the dc sink form one diode. The joins and
+       the gate filter bypass are held about 1 us past the wake state.
+     - ``burst_psrr`` row (burst bench).
+   * - 28
+     - en low for 1 or 20 us after a wake-up, then high: pg rose for 33 to 36 ns with Vout near
+       0 V, because the comparators kept their last state while en was low.
+     - serious
+     - Each comparator's second stage is pulled low by en_b, so its output reads out of window
+       while en is low and rises only once the comparator has judged Vout after en rises.
+     - ``pg_restart`` and ``rewake`` rows (en_restart bench, en low for 1 and 20 us); the planted
+       fault ``pg_reset_left_out``.
+   * - 29
+     - With en high the macro had a second operating point. In the psrr bench at ff_cold (sample
+       13) gmin stepping left the wake latch at its midpoint, with Vout at 1.43 V and pg low, and
+       read 7.5 dB at 1 MHz. A half-on wake state turned on the error amplifier's degeneration
+       shorts and boost switches unequally, an input offset of 38 mV.
+     - serious
+     - The shorts and boost switches are 8 um2 devices, so that a half-on wake state keeps the
+       mirror balanced. With the wake state forced to any level Vout stays inside the window, so
+       pg ends the wake state at DC and only the woken state remains.
+     - ``psrr_1mhz_mismatch`` row, 100 samples.
+   * - 30
+     - No row judged the power-good thresholds, so the 5 % window and its hysteresis were not
+       checked at any corner or over mismatch.
+     - minor
+     - Rows on the trip points and hysteresis of both edges.
+     - ``pg_low_trip``, ``pg_high_trip``, ``pg_low_hysteresis`` and ``pg_high_hysteresis`` rows
+       and their mismatch rows (pg_window bench, 20 samples at each corner).

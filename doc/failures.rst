@@ -693,7 +693,8 @@ after en, the dc sink on that f takes more than the whole sense current, and z c
 while f decays through 20 Mohm. Before the windows f stayed where the bypass had left it, so the
 coupling window turned a slow start into a lost one (design review, finding 15).
 
-Four changes in ffrc bring the cancellation up within the wake state and keep it up:
+Four changes in ffrc were made to bring the cancellation up within the wake state and keep it up.
+The first three are kept. The fourth was removed again (see 'Keeper and the dropout edge' below):
 
 1. While trk is high, vb is fed by 16 more units like M12 and held by 16 more units like M13, so
    it reaches its final value (0.87 V at ss_hot) within the wake state, and R5 is bypassed.
@@ -773,6 +774,28 @@ filter_leakage bench puts f 0.24 to 0.44 mV under z at ss_hot and ff_hot, agains
 0.05 mV on ab2a5db, which raises Md's bias by about 1 % of the sense current. Removing M71 or M92
 alone from a scratch netlist halved it, and holding M92's source on z while the keeper rests
 (commit f27e368) took it from 0.41 to 0.29 mV at ff_hot. gf stays within 0.18 mV of g.
+
+Keeper and the dropout edge
+---------------------------
+With the three branches of this work merged, the dropout bench at ss_hot did not finish in
+30 minutes (``signoff run`` of commit 113e37a). Its ninth operating point, near 1.666 V, fell back
+to the pseudo-transient and never ended. A scratch transient at ss_hot, 20 mA, with vin stepped
+from 1.95 V to 1.665 V and held there for 45 us showed why: the macro sat in a limit cycle, with z
+swinging by 235 mV and vout by 8.6 mV about their means. The same deck without the Md keeper
+(M92 on vss in a scratch netlist) settled with z within 2.3 mV and vout within 0.1 mV, and so did
+the ffrc of commit ab2a5db. Removing the join of f down to z (M71) did not stop it. Near dropout
+the gain from f to z is high, so the keeper's pull on f throws z past the coupling window, whose
+join pulls f back up, and the two detectors take turns.
+
+The keeper (M87 to M95) was removed. Without it (commit ec44e97, drawn core extracted, ``signoff
+sim`` at the corners named) the dropout bench reads 175.2 mV at ss_hot in about a minute, the
+transient at 1.665 V settles, the coupling_window_margin row reads 20.5 mV at ss_hot, and the iq
+bench 109.9 uA at tt. The release rows hold without it: the release_burst bench reads 32.6 to 36.7
+dB after the 1 us edge and 34.0 to 35.1 dB after the 100 us ramp over the five corners, worst at
+ss_cold and tt. The burst bench reads 37.6, 39.9, 21.7, 36.7 and 35.3 dB (tt, ss_cold, ss_hot,
+ff_cold, ff_hot), so the burst row is missed at ss_hot again, by 2.3 dB, with the three changes
+kept. A keeper that acts only for a bounded time after the wake state, and not in regulation, was
+not tried.
 
 Injector gain, second and third attempts
 ----------------------------------------
