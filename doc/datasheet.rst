@@ -103,15 +103,32 @@ Modes
 -----
 
 With en low the enable circuit holds the pass gate and the filtered gate at vin and the amplifier
-output and the bias mirrors at ground, and pg is low. The macro then draws leakage only.
+output and the bias mirrors at ground. pg is low, and each power-good comparator's output is held
+out of window by en_b. The macro then draws leakage only.
 
-A rising en starts the wake-up. The ripple filter's resistor is bypassed and the amplifier's tail
-is boosted until the first rise of pg, so the cancellation works from the moment pg rises. A later
-drop of pg, for example during an overshoot on a load release, does not bypass the filter again.
-Wake-up from en to vout within 1 % takes at most 3 us at 10 mA.
+A rising en starts the wake-up. The ripple filter's resistor is bypassed, the amplifier's tail is
+boosted, and the cascode bias vb and the injector gate z are precharged, with the sense sinks run
+as one diode, until the first pg that lasts about 0.3 us. The joins and the bypass are held about
+1 us longer while the amplifier leaves its boost. pg rises only once Vout is inside the window and
+each comparator has judged it after en rose. Wake-up from en to vout within 1 % takes at most
+3 us at 10 mA.
 
 In regulation the loop holds vout at twice vref. The cancellation removes the pass array's
-output-conductance current from about 10 kHz up.
+output-conductance current from about 10 kHz up. pg is high while vout is inside the window. It
+falls when vout falls through about 1.430 V or rises through about 1.577 V, and returns about 1 % of
+vout inside each edge (pg_window bench). A later drop of pg does not restart the wake-up state, so
+the 10 pF filter node is never dumped onto the pass gate.
+
+On a load step the window detectors carry the cancellation's operating point to the new load. On
+a rise, gf is joined to g and f to z. On a release, gf is raised from vin and f is joined down to z
+while that happens and for about 1 us after, so the injector stays on. pg stays high through the
+0.1 to 20 mA steps with 1 us edges.
+
+When en is dropped and raised again the macro runs a new wake-up. pg is never high while vout is
+outside 1.425 to 1.575 V (en_restart bench, en low for 1 us and for 20 us).
+
+With en high the macro has one operating point. The wake-up state, held at any level, leaves vout
+inside the window, so pg ends it.
 
 In test mode the sequencer raises en on the third clock after tm rises, counts clocks until pg rises, and
 shifts the count out on scan_out. It flags a timeout at 255 counts. The count equals the
@@ -122,11 +139,12 @@ Performance
 
 Each figure gives its source and the run that made it. The corners are tt (1.85 V, 27 C), ss at
 1.75 V at -40 and 125 C (ss_cold, ss_hot) and ff at 1.95 V at -40 and 125 C (ff_cold, ff_hot),
-with resistors and capacitors at their matching extremes. Run A is ``signoff run
-signoff/moire_rail.toml`` of commit c45bad5, in which the sense slice, the injector and the gate
-driver are simulated from their extracted layouts and every other cell from its schematic
-(extracted core). The typical figure comes first, then the worst with its corner. Where a row is
-judged at several loads or samples, the typical figure is the worst of them.
+with resistors and capacitors at their matching extremes. Run R is ``signoff run
+signoff/moire_rail.toml`` of commit 8334297, as ``.ci/run`` ran it on a clean clone. The sense
+slice, the injector and the gate driver are simulated from their extracted layouts and every other
+cell from its schematic (extracted core). The model bench and the sequencer's two command benches
+ran in the same run. The typical figure comes first, then the worst with its corner. Where a row
+is judged at several loads or samples, the typical figure is the worst of them at tt.
 
 .. list-table::
    :header-rows: 1
@@ -139,107 +157,100 @@ judged at several loads or samples, the typical figure is the worst of them.
    * - output error after pg, whole circuit woken by the sequencer
      - at most 5 %
      - 3.13 %, 3.40 % (ff_cold)
-     - extracted core, run A
+     - extracted core, run R
      - met
    * - count against the power-good delay
      - at most 1 clock
-     - 0.82, 0.91 (ss_cold)
-     - extracted core, run A
+     - 0.18, 0.83 (ff_hot)
+     - extracted core, run R
      - met
    * - wake-up, en to vout within 1 %, 10 mA
      - at most 3 us
-     - 0.95 us, 1.20 us (ss_hot)
-     - extracted core, run A
+     - 0.99 us, 1.24 us (ss_hot)
+     - extracted core, run R
      - met
    * - PSRR at 1 MHz, 10 mA, before trim
      - at least 24 dB
-     - 37.1 dB, 36.5 dB (ff_cold)
-     - extracted core, run A
+     - 37.0 dB, 36.4 dB (ff_cold)
+     - extracted core, run R
      - met
    * - PSRR at 1 MHz, 20 mismatch samples at each corner
      - at least 24 dB
-     - 36.6 dB, 7.5 dB (ff_cold, sample 13)
-     - extracted core, run A
-     - open: the low sample is a false operating point of the wake latch; the other 99 read 36.0
-       to 44.5 dB
+     - 36.4 dB, 36.0 dB (ff_cold, sample 6)
+     - extracted core, run R
+     - met
    * - PSRR at 10 kHz, 10 mA
      - at least 45 dB
      - 70.4 dB, 63.0 dB (ss_hot)
-     - extracted core, run A
+     - extracted core, run R
      - met
    * - undershoot, 0.1 to 20 mA in 1 us
      - at most 150 mV
      - 86 mV, 142 mV (ss_hot)
-     - extracted core, run A
+     - extracted core, run R
      - met
    * - phase margin at 0.1, 1 and 20 mA
      - at least 50 deg
-     - 55.7 deg, 51.6 deg (ff_cold, 0.1 mA)
-     - extracted core, run A
+     - 55.6 deg, 51.6 deg (ff_cold, 0.1 mA)
+     - extracted core, run R
      - met
    * - dropout at 20 mA, ss_hot
      - at most 200 mV
      - 175 mV
-     - extracted core, run A
+     - extracted core, run R
      - met
    * - quiescent current, no load, tt
      - at most 200 uA
-     - 108 uA
-     - extracted core, run A
+     - 110 uA
+     - extracted core, run R
      - met
    * - start-up, vin ramped with en high, error 10 us later
      - at most 1 %
-     - 0.19 %, 0.65 % (ff_hot)
-     - extracted core, run A
+     - 0.19 %, 0.50 % (ss_hot)
+     - extracted core, run R
      - met
    * - PSRR at 1 MHz, typical (stretch)
      - at least 34 dB
-     - 37.1 dB
-     - extracted core, run A
+     - 37.0 dB
+     - extracted core, run R
      - met
    * - output noise, 10 Hz to 100 kHz (stretch)
      - at most 80 uV
      - 87.6 uV, 102 uV (ff_hot)
-     - extracted core, run A, an estimate from .noise
+     - extracted core, run R, an estimate from .noise
      - missed
    * - model PSRR at 1 MHz against the transistors
      - at most 3 dB
-     - 0.12 dB, 0.55 dB (ss_hot)
-     - model against the extracted core, run B
+     - 0.12 dB, 0.59 dB (ss_hot)
+     - model against the extracted core, run R
      - met
    * - sequencer bench failures
      - 0
      - 0
-     - RTL in Icarus, run C
+     - RTL in Icarus, run R
      - met
    * - outputs unknown after reset
      - 0
      - 0
-     - RTL in Icarus, run C
+     - RTL in Icarus, run R
      - met
    * - setup slack, slow and fast, 5 % derate
      - at least 0 ns
      - 13.92 ns (slow)
-     - routed sequencer, run D
+     - routed sequencer, run R
      - met
    * - hold slack, slow and fast, 5 % derate
      - at least 0 ns
      - 0.193 ns (fast)
-     - routed sequencer, run D
+     - routed sequencer, run R
      - met
    * - routing and antenna violations
      - 0
      - 0
-     - routed sequencer, run D
+     - routed sequencer, run R
      - met
 
-Run A predates the sequencer's reset synchroniser. The system bench at tt with the RTL of commit
-4b5b8e7 gives the same count (26 clocks against a power-good delay of 26.8) and 3.13 % of output
-error. Run B is ``make yield`` at commit 7c2dbba, which runs the model bench at each corner. Run C is
-``signoff sim signoff/moire_rail.toml sequencer`` at commit 4b5b8e7, and run D ``signoff sim
-signoff/moire_rail.toml flow`` at the same commit.
-
-The project adds rows of its own from the design review. All come from run A, extracted core.
+The project adds rows of its own from the design review. All come from run R, extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -250,23 +261,71 @@ The project adds rows of its own from the design review. All come from run A, ex
      - Status
    * - burst PSRR, 3 to 8 us after en
      - at least 24 dB
-     - 29.5 dB, 15.3 dB (ss_hot)
+     - 37.6 dB, 21.7 dB (ss_hot)
      - open
    * - PSRR after a 0.1 to 10 mA step with pg high
      - at least 24 dB
-     - 39.1 dB, 32.2 dB (ss_hot)
+     - 39.4 dB, 31.5 dB (ss_hot)
+     - met
+   * - PSRR 3 to 8 us and 50 to 55 us after a 20 to 10 mA release with a 1 us edge
+     - at least 24 dB
+     - 36.5 dB, 32.6 dB (ss_cold)
+     - met
+   * - PSRR in the same windows after a 100 us ramp from 20 to 10 mA
+     - at least 24 dB
+     - 34.0 dB, 34.0 dB (tt)
      - met
    * - overshoot, 20 to 0.1 mA in 1 us
      - at most 150 mV
-     - 76 mV, 110 mV (ff_hot)
+     - 76 mV, 108 mV (ff_hot)
      - met
    * - load-step edges during which pg falls
      - none
      - 0
      - met
+   * - time pg is high with vout outside the window, en low for 1 us and 20 us, then high
+     - 0 ns
+     - 0 ns, 0 ns
+     - met
+   * - second wake-up after en low for 1 us and 20 us
+     - at most 3 us
+     - 0.90 us, 1.18 us (ss_hot, 20 us)
+     - met
+   * - lower pg edge, falling, against 1.425 V, in % of vout
+     - -1.5 to 1.5 %
+     - 0.33 %, 0.35 % (ff_hot)
+     - met
+   * - upper pg edge, rising, against 1.575 V, in % of vout
+     - -1.5 to 1.5 %
+     - 0.14 %, 0.16 % (ff_cold)
+     - met
+   * - hysteresis of the lower pg edge
+     - 0.5 to 2 %
+     - 1.06 %, 0.93 % (ff_cold)
+     - met
+   * - hysteresis of the upper pg edge
+     - 0.5 to 2 %
+     - 1.17 %, 1.02 % (ff_cold)
+     - met
+   * - lower pg edge, 20 mismatch samples at each corner
+     - -1.5 to 1.5 %
+     - 0.73 %, 0.76 % (ss_hot, sample 9)
+     - met
+   * - upper pg edge, 20 mismatch samples at each corner
+     - -1.5 to 1.5 %
+     - 0.66 %, 0.68 % (ss_cold, sample 8)
+     - met
+   * - hysteresis of the lower pg edge, 20 samples at each corner
+     - 0.5 to 2 %
+     - 1.03 %, 0.89 % (ff_cold, sample 14)
+     - met
+   * - hysteresis of the upper pg edge, 20 samples at each corner
+     - 0.5 to 2 %
+     - 1.11 %, 0.96 % (ff_cold, sample 20)
+     - met
    * - phase margin at the driver input
      - at least 50 deg
-     - 37.7 deg (1 mA), 22.3 deg (ff_cold, 20 mA)
+     - 37.7 deg (1 mA), 22.2 deg (ff_cold, 20 mA)
      - open
    * - lowest PSRR, 100 Hz to 100 MHz, at 0.1, 10 and 20 mA
      - at least 0 dB
@@ -290,20 +349,29 @@ The project adds rows of its own from the design review. All come from run A, ex
      - met
    * - filter offset, gf against g, 0.1 and 10 mA
      - at most 1 mV
-     - 0.02 mV, 0.14 mV (ff_cold)
+     - 0.02 mV, 0.11 mV (ff_cold)
      - met
    * - coupling filter tracking window
      - at least 70 mV
-     - 101 mV, 90 mV (ss_cold)
+     - 107 mV, 96 mV (ss_cold)
+     - met
+   * - coupling window's trip less the ripple peak of z, 20 mA
+     - at least 0 mV
+     - 76 mV, 20.5 mV (ss_hot)
      - met
    * - model PSRR at 1 MHz
      - at least 24 dB
-     - 37.2 dB, 36.5 dB (ff_cold)
-     - met (model, run B)
+     - 37.1 dB, 36.5 dB (ff_cold)
+     - met (model, run R)
 
-The sense-drain and servo rows were taken with ``signoff sim`` at each corner on commit 17fefb7,
-after their bench's gate integrator was clamped. Every open row is listed in ``signoff/pending``
-with its reason and attempts.
+Every open row is listed in ``signoff/pending`` with its reason and attempts. The coupling
+window's margin over the ripple of z is met without mismatch, but 3 of 20 mismatch samples at
+ss_hot and 20 mA fall under it (-17.2 mV at worst, window_margin bench, ``signoff sim`` at commit
+d36d668), which is listed there too.
+
+At the nominal corners pg falls about 5 mV inside the lower edge and about 2 mV outside the upper
+edge. Over mismatch the upper edge trips up to 10 mV above 1.575 V, so in such a sample pg can
+stay high with vout just above the window.
 
 Behavioural model
 -----------------
@@ -334,8 +402,9 @@ tap at 1 MHz and tt with the loop broken there, and the loop's gain from fb is l
 scratch runs at tt with the injector's output moved off vout, the macro read 35.0 dB at 1 MHz with
 the comparators and 31.4 dB without them.
 
-The model's figures at each corner come from run B. The noise bench's figures for comparison come
-from run A.
+The model's figures at each corner come from run B, ``make yield`` at commit 7c2dbba, which runs the
+model bench at each corner. The noise bench's figures for comparison come from run A, ``signoff
+run signoff/moire_rail.toml`` of commit c45bad5.
 
 .. list-table::
    :header-rows: 1
@@ -469,8 +538,8 @@ already opposes part of the conductance current that the injector removes.
 Area
 ----
 
-``signoff run signoff/moire_rail_core.toml`` of commit 17fefb7 reports the area of each drawn cell
-from its layout.
+``signoff run signoff/moire_rail_core.toml`` of commit 8334297 (in the ``.ci/run`` of run R) reports
+the area of each drawn cell from its layout.
 
 .. list-table::
    :header-rows: 1

@@ -209,9 +209,8 @@ pending wait for a part that is not built yet, and every such row is also listed
        from 1 to at least 64 us after the edge, because the dc sink kept its 20 mA current while
        the sense current halved, and Md and Mi cut off.
      - serious
-     - f is joined down to z while the gate window's up output acts and for about 1 us after,
-       and a keeper on a third output of the coupling window's pair lowers f while z dips about
-       50 mV below it.
+     - f is joined down to z while the gate window's up output acts and for about 1 us after, so
+       the dc sink follows the falling sense current and Md stays on.
      - ``release_psrr`` and ``release_ramp_psrr`` rows (release_burst bench, 1 us edge and 100 us
        ramp, 3 to 8 us and 50 to 55 us after the release).
    * - 26
@@ -230,8 +229,10 @@ pending wait for a part that is not built yet, and every such row is also listed
      - minor
      - While the wake state is set, vb is precharged by 16 more units and its filter resistor is
        bypassed, and z is joined to sn so that Md and the dc sink form one diode. The joins and
-       the gate filter bypass are held about 1 us past the wake state.
-     - ``burst_psrr`` row (burst bench).
+       the gate filter bypass are held about 1 us past the wake state. The row rose from 15.3 to
+       21.7 dB at ss_hot and is met at the other corners. A keeper that brought ss_hot to 43.5 dB
+       held the macro in a limit cycle at the dropout edge and was removed.
+     - ``burst_psrr`` row (burst bench), open at ss_hot and listed in ``signoff/pending``.
    * - 28
      - en low for 1 or 20 us after a wake-up, then high: pg rose for 33 to 36 ns with Vout near
        0 V, because the comparators kept their last state while en was low.

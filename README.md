@@ -30,9 +30,9 @@ target is 24 dB of rejection at 1 MHz at every corner after extraction, and wake
 | gate_driver | xschem, drawn | cascoded NMOS common-source stage into the diode PMOS of the pass mirror |
 | pass_slice | xschem | one sixteenth of the pass array, pfet_01v8 W/L 320 |
 | sense_slice | xschem, drawn | sense PMOS interdigitated with one pass slice, drain cascode in its own well |
-| ffrc | xschem | gate filter, filter bypass, tracking windows, sense-drain servo, AC coupling |
+| ffrc | xschem | gate filter, filter bypass, tracking windows, release join, wake-up precharge, sense-drain servo, AC coupling |
 | injector | xschem, drawn | Md, 16 Mi and 32 dc sink units in a common-centroid row, their cascodes, the follower and its lead network |
-| pg_comparator | xschem | comparator with one-sided hysteresis, two instances |
+| pg_comparator | xschem | comparator with one-sided hysteresis, its output held low while en is low, two instances |
 | enable | xschem | en buffer on vin, off-state pull-ups and pull-downs, pg gate, tracking signal |
 | divider | xschem | res_high_po string, 300 kohm, taps at 0.525, 0.5 and 0.475 of Vout |
 | bleeder | xschem | 20 uA sink on vout |
@@ -51,76 +51,97 @@ target is 24 dB of rejection at 1 MHz at every corner after extraction, and wake
 | en | input | high enables, vdig logic |
 | pg | output | high while Vout is inside 1.425 to 1.575 V, vin logic |
 
+## Modes
+
+| mode | what the macro does | pg |
+|---|---|---|
+| en low | pass gate and filtered gate held at vin, amplifier output and bias mirrors at ground, leakage only | low, and each comparator's output is held out of window |
+| wake-up, from en rising to the first settled pg | filter bypassed, amplifier boosted, cascode bias and injector gate precharged | rises once Vout is inside the window and each comparator has judged it |
+| regulation | loop holds Vout at twice vref, the cancellation removes the pass array's supply ripple | high while Vout is inside the window |
+| load step, 0.1 to 20 mA and back in 1 us | the windows carry the cancellation's operating point to the new load | stays high |
+| en dropped and raised again | as en low, then a new wake-up | never high while Vout is outside the window |
+
+pg falls when Vout falls through about 1.430 V or rises through about 1.577 V, and returns about
+1 % of Vout inside each edge. A later drop of pg does not restart the wake-up state, so the filter
+node is never dumped onto the pass gate during regulation. With en high the macro has one
+operating point: the wake state, held at any level, leaves Vout inside the window, so pg ends it.
+
 ## Results
 
-Two runs give the figures below, at the five corners of the specification: tt (1.85 V, 27 C), ss
-at 1.75 V at -40 and 125 C, ff at 1.95 V at -40 and 125 C. The schematic column is one
-`signoff run` of commit 9fc0d30 with every leaf cell netlisted from xschem (a scratch copy of
-`signoff/moire_rail.toml` without its layout keys, estimated wire loads in). The extracted column
-is one `signoff run signoff/moire_rail.toml` of commit c45bad5, in which the sense slice, the
-injector and the gate driver are simulated from their extracted layouts and every other cell from
-its schematic. The sense-drain and servo rows of that column come from `signoff sim` at each corner
-on commit 17fefb7, after their bench's gate integrator was clamped. Each cell gives the typical
-figure, then the worst over corners with its corner. Where a row is judged at several loads or
-samples, the typical figure is the worst of them. Open rows are listed with their reasons in
-`signoff/pending`. The model rows come from `make yield` of commit 7c2dbba, which runs the model
-bench at each corner against the same netlists, and the sequencer's rows from `signoff sim` of its
-two command benches at commit 4b5b8e7. `doc/datasheet.rst` gives every figure with its
-source and run.
+The figures below come from one `signoff run signoff/moire_rail.toml` of commit 8334297, run by
+`.ci/run` on a clean clone, at the five corners of the specification: tt (1.85 V, 27 C), ss at
+1.75 V at -40 and 125 C, ff at 1.95 V at -40 and 125 C. The sense slice, the injector and the
+gate driver are simulated from their extracted layouts and every other cell from its schematic.
+The model rows come from the model bench of the same run, and the sequencer's rows from its two
+command benches. Each cell gives the typical figure, then the worst over corners with its corner.
+Where a row is judged at several loads or samples, the typical figure is the worst of them at tt.
+Open rows are listed with their reasons in `signoff/pending`, and `doc/datasheet.rst` gives every
+figure with its source.
 
-| row | limit | schematic | drawn core extracted | status |
-|---|---|---|---|---|
-| function (tt and every corner): output error after pg | at most 5 % | 3.14 %, 3.41 % (ff_cold) | 3.13 %, 3.40 % (ff_cold) | met |
-| count against the power-good delay | at most 1 clock | 0.72, 0.83 (ss_cold) | 0.82, 0.91 (ss_cold) | met |
-| wake-up, en to Vout within 1 %, 10 mA | at most 3 us | 0.95 us, 1.19 us (ss_hot) | 0.95 us, 1.20 us (ss_hot) | met |
-| PSRR at 1 MHz, 10 mA | at least 24 dB | 37.5 dB, 37.0 dB (ff_cold) | 37.1 dB, 36.5 dB (ff_cold) | met |
-| PSRR at 1 MHz, 20 mismatch samples at each corner | at least 24 dB | 37.5 dB, 36.2 dB (ss_cold) | 36.6 dB, 7.5 dB (ff_cold, one false operating point; 36.1 dB in the other 99) | open |
-| PSRR at 10 kHz, 10 mA | at least 45 dB | 70.6 dB, 63.1 dB (ss_hot) | 70.4 dB, 63.0 dB (ss_hot) | met |
-| undershoot, 0.1 to 20 mA in 1 us | at most 150 mV | 84 mV, 139 mV (ss_hot) | 86 mV, 142 mV (ss_hot) | met |
-| phase margin at 0.1, 1 and 20 mA | at least 50 deg | 55.8 deg, 51.7 deg (ff_cold, 0.1 mA) | 55.7 deg, 51.6 deg (ff_cold, 0.1 mA) | met |
-| dropout at 20 mA, ss_hot only | at most 200 mV | 174 mV | 175 mV | met |
-| quiescent current, no load, tt only | at most 200 uA | 108 uA | 108 uA | met |
-| start-up, Vin ramp with en high, error 10 us later | at most 1 % | 0.19 %, 0.65 % (ff_hot) | 0.19 %, 0.65 % (ff_hot) | met |
-| model PSRR against the transistors | at most 3 dB | | 0.12 dB, 0.55 dB (ss_hot) | met |
-| sequencer bench failures, outputs unknown after reset | 0 | 0, 0 (RTL) | | met |
-| sequencer setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 13.92 ns, 0.193 ns (routed) | | met |
-| sequencer routing and antenna violations | 0 | 0 (routed) | | met |
-| stretch: PSRR at 1 MHz, typical, extracted | at least 34 dB | 37.5 dB | 37.1 dB | met |
-| stretch: output noise, 10 Hz to 100 kHz, .noise estimate | at most 80 uV | 87.6 uV, 102 uV (ff_hot) | 87.6 uV, 102 uV (ff_hot) | missed |
-| burst PSRR, 3 to 8 us after en | at least 24 dB | 27.4 dB, 16.3 dB (ss_hot) | 29.5 dB, 15.3 dB (ss_hot) | open |
-| PSRR after a 0.1 to 10 mA step with pg high | at least 24 dB | 39.6 dB, 32.1 dB (ss_hot) | 39.1 dB, 32.2 dB (ss_hot) | met |
-| overshoot, 20 to 0.1 mA in 1 us | at most 150 mV | 75 mV, 109 mV (ff_hot) | 76 mV, 110 mV (ff_hot) | met |
-| load-step edges during which pg falls | none | 0 | 0 | met |
-| phase margin at the driver input | at least 50 deg | 36.5 deg (1 mA), 20.2 deg (ff_cold, 20 mA) | 37.7 deg (1 mA), 22.3 deg (ff_cold, 20 mA) | open |
-| lowest PSRR, 100 Hz to 100 MHz, 0.1, 10 and 20 mA | at least 0 dB | -2.8 dB, -5.3 dB (ff_cold, 20 mA) | -2.5 dB, -5.0 dB (ff_cold, 20 mA) | open |
-| ripple at the Cc node, 1 MHz | at most 1 % | 2.25 %, 3.65 % (ss_hot) | 2.27 %, 3.65 % (ss_hot) | open |
-| sense drain ripple, 1 MHz | at most 1 % | 0.30 %, 0.92 % (ss_hot) | 0.33 %, 0.98 % (ss_hot) | met |
-| sense drain servo phase margin | at least 50 deg | 67.7 deg, 67.7 deg (tt) | 69.0 deg, 69.0 deg (tt) | met |
-| Cc path phase at 10 MHz | at least 90 deg | 139 deg, 135 deg (ss_hot) | 139 deg, 134 deg (ss_hot) | met |
-| filter offset, gf against g, 0.1 and 10 mA | at most 1 mV | 0.02 mV, 0.12 mV (ss_hot) | 0.02 mV, 0.14 mV (ff_cold) | met |
-| coupling filter tracking window | at least 70 mV | 101 mV, 90 mV (ss_cold) | 101 mV, 90 mV (ss_cold) | met |
-| model PSRR at 1 MHz, 10 mA | at least 24 dB | | 37.2 dB, 36.5 dB (ff_cold) | met |
+| row | limit | typical, worst | status |
+|---|---|---|---|
+| function (tt and every corner): output error after pg | at most 5 % | 3.13 %, 3.40 % (ff_cold) | met |
+| count against the power-good delay | at most 1 clock | 0.18, 0.83 (ff_hot) | met |
+| wake-up, en to Vout within 1 %, 10 mA | at most 3 us | 0.99 us, 1.24 us (ss_hot) | met |
+| PSRR at 1 MHz, 10 mA | at least 24 dB | 37.0 dB, 36.4 dB (ff_cold) | met |
+| PSRR at 1 MHz, 20 mismatch samples at each corner | at least 24 dB | 36.4 dB, 36.0 dB (ff_cold, sample 6) | met |
+| PSRR at 10 kHz, 10 mA | at least 45 dB | 70.4 dB, 63.0 dB (ss_hot) | met |
+| undershoot, 0.1 to 20 mA in 1 us | at most 150 mV | 86 mV, 142 mV (ss_hot) | met |
+| phase margin at 0.1, 1 and 20 mA | at least 50 deg | 55.6 deg, 51.6 deg (ff_cold, 0.1 mA) | met |
+| dropout at 20 mA, ss_hot only | at most 200 mV | 175 mV | met |
+| quiescent current, no load, tt only | at most 200 uA | 110 uA | met |
+| start-up, Vin ramp with en high, error 10 us later | at most 1 % | 0.19 %, 0.50 % (ss_hot) | met |
+| model PSRR against the transistors | at most 3 dB | 0.12 dB, 0.59 dB (ss_hot) | met |
+| sequencer bench failures, outputs unknown after reset | 0 | 0, 0 (RTL) | met |
+| sequencer setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 13.92 ns, 0.193 ns (routed) | met |
+| sequencer routing and antenna violations | 0 | 0 (routed) | met |
+| stretch: PSRR at 1 MHz, typical, extracted | at least 34 dB | 37.0 dB | met |
+| stretch: output noise, 10 Hz to 100 kHz, .noise estimate | at most 80 uV | 87.6 uV, 102 uV (ff_hot) | missed |
+| burst PSRR, 3 to 8 us after en | at least 24 dB | 37.6 dB, 21.7 dB (ss_hot) | open |
+| PSRR after a 0.1 to 10 mA step with pg high | at least 24 dB | 39.4 dB, 31.5 dB (ss_hot) | met |
+| PSRR after a 20 to 10 mA release, 1 us edge, 3 to 8 and 50 to 55 us after | at least 24 dB | 36.5 dB, 32.6 dB (ss_cold) | met |
+| PSRR after a 100 us ramp from 20 to 10 mA, the same windows | at least 24 dB | 34.0 dB, 34.0 dB (tt) | met |
+| overshoot, 20 to 0.1 mA in 1 us | at most 150 mV | 76 mV, 108 mV (ff_hot) | met |
+| load-step edges during which pg falls | none | 0 | met |
+| time pg is high with Vout outside the window, en low for 1 and 20 us, then high | 0 ns | 0 ns, 0 ns | met |
+| second wake-up after en low for 1 and 20 us | at most 3 us | 0.90 us, 1.18 us (ss_hot, 20 us) | met |
+| lower pg edge, falling, against 1.425 V | within 1.5 % of Vout | 0.33 %, 0.35 % (ff_hot) | met |
+| upper pg edge, rising, against 1.575 V | within 1.5 % of Vout | 0.14 %, 0.16 % (ff_cold) | met |
+| hysteresis of the lower and upper pg edges | 0.5 to 2 % of Vout | 1.06 % and 1.17 %, 0.93 % and 1.02 % (ff_cold) | met |
+| pg edges, 20 mismatch samples at each corner | within 1.5 % of Vout | 0.73 % (lower), 0.76 % (lower, ss_hot) | met |
+| pg hysteresis, 20 mismatch samples at each corner | 0.5 to 2 % of Vout | 1.03 %, 0.89 % (lower, ff_cold) | met |
+| phase margin at the driver input | at least 50 deg | 37.7 deg (1 mA), 22.2 deg (ff_cold, 20 mA) | open |
+| lowest PSRR, 100 Hz to 100 MHz, 0.1, 10 and 20 mA | at least 0 dB | -2.5 dB, -5.0 dB (ff_cold, 20 mA) | open |
+| ripple at the Cc node, 1 MHz | at most 1 % | 2.27 %, 3.65 % (ss_hot) | open |
+| sense drain ripple, 1 MHz | at most 1 % | 0.33 %, 0.98 % (ss_hot) | met |
+| sense drain servo phase margin | at least 50 deg | 69.0 deg, 69.0 deg (tt) | met |
+| Cc path phase at 10 MHz | at least 90 deg | 139 deg, 134 deg (ss_hot) | met |
+| filter offset, gf against g, 0.1 and 10 mA | at most 1 mV | 0.02 mV, 0.11 mV (ff_cold) | met |
+| coupling filter tracking window | at least 70 mV | 107 mV, 96 mV (ss_cold) | met |
+| coupling window over the ripple of z, 20 mA | at least 0 mV | 76 mV, 20.5 mV (ss_hot) | met |
+| model PSRR at 1 MHz, 10 mA | at least 24 dB | 37.1 dB, 36.5 dB (ff_cold) | met |
 
 The rows above the stretch rows are the specification's, and the rest are the project's own,
 from the design review. The model row on its own 1 MHz rejection lets a fault in a block move a
-figure of the model. The one low mismatch sample at ff_cold is a false operating point of the
-wake latch, found by gmin stepping with the drawn core in; the same sample woken from en in a
-transient regulates normally (see the design failure notes). The noise is set by the error
-amplifier's output mirror, whose sources are now degenerated; the ripple cancellation block adds
+figure of the model. The coupling window's margin over the ripple of z is met without mismatch,
+but 3 of 20 mismatch samples at ss_hot fall under it (-17.2 mV at worst, window_margin bench,
+`signoff sim` at commit d36d668), which is listed in `signoff/pending`. The noise is set by the
+error amplifier's output mirror, whose sources are degenerated; the ripple cancellation block adds
 under 0.1 uV.
 
 ### Drawn core
 
-`signoff run signoff/moire_rail_core.toml` of commit 17fefb7 judges each drawn cell alone, on its
-extracted layout, at the same five corners. Every cell passes the kit's KLayout DRC and Magic's
-full rules with no error, and matches its schematic in LVS.
+`signoff run signoff/moire_rail_core.toml` of commit 8334297, in the same `.ci/run`, judges each
+drawn cell alone, on its extracted layout, at the same five corners, and ends SIGNOFF PASS. Every
+cell passes the kit's KLayout DRC and Magic's full rules with no error, and matches its schematic
+in LVS.
 
 | cell | area | row | limit | typical | worst |
 |---|---|---|---|---|---|
-| sense_slice | 310 um2 | sense current against its pass slice at 1 MHz | at most 3 % | 0.57 % | 1.21 % (ss_cold) |
-| sense_slice | | the same, 10 mismatch samples at tt | at most 6 % | 2.47 % | |
-| injector | 6516 um2 | current into vout against 16 times its input at 1 MHz | at most 3 % | 1.38 % | 3.25 % (ff_hot), open |
-| injector | | the same, 10 mismatch samples at tt | at most 6 % | 3.18 % | |
+| sense_slice | 310 um2 | sense current against its pass slice at 1 MHz | at most 3 % | 0.61 % | 2.69 % (ff_cold) |
+| sense_slice | | the same, 10 mismatch samples at tt | at most 6 % | 2.51 % | |
+| injector | 6516 um2 | current into vout against 16 times its input at 1 MHz | at most 3 % | 0.88 % | 2.84 % (ff_hot) |
+| injector | | the same, 10 mismatch samples at tt | at most 6 % | 2.78 % | |
 | gate_driver | 212 um2 | drawn pass slice against 1.5 times the diode, 0.1 and 20 mA | at most 3 % | 0.11 % | 0.57 % (ff_cold, 0.1 mA) |
 
 | sense_slice | injector | gate_driver |
@@ -149,6 +170,7 @@ fail with it in place.
 | Cc into the cascode source on the output side | `tests/faults/cc_output_side.patch` | `cc_path` |
 | a sense finger's gate drawn on g | `tests/faults/sense_gate_on_g.patch` | LVS of sense_slice |
 | synchroniser latency not subtracted | `tests/faults/latency_not_subtracted.patch` | `logic_bench` and `count` |
+| power-good comparators' reset gate tied to vss | `tests/faults/pg_reset_left_out.patch` | `pg_restart` |
 
 The Cc fault is aimed at `cc_path` and not at `phase_margin`. With Cc on the output side the loop
 broken at the feedback input still reads 83 to 110 degrees (stability bench, tt, ss_cold and ss_hot,
