@@ -9,7 +9,7 @@ C {devices/iopin.sym} -400 -160 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -400 -120 0 0 {name=p3 lab=vout}
 C {devices/iopin.sym} -400 -80 0 0 {name=p4 lab=sn}
 C {devices/opin.sym} -400 -40 0 0 {name=p5 lab=z}
-C {devices/ipin.sym} -400 0 0 0 {name=p6 lab=f}
+C {devices/iopin.sym} -400 0 0 0 {name=p6 lab=ro}
 C {devices/ipin.sym} -400 40 0 0 {name=p7 lab=vb}
 C {devices/ipin.sym} -400 80 0 0 {name=p8 lab=vbc}
 C {devices/ipin.sym} -400 120 0 0 {name=p9 lab=pbias}
@@ -41,10 +41,10 @@ T {Md cascode, one unit} 40 460 0 0 0.2 0.2 {}
 T {dc sink} 800 -140 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=M5[31:0] L=1 W=16 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l17 lab=xc}
-C {devices/lab_pin.sym} 780 0 0 0 {name=l18 lab=f}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l18 lab=ro}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l20 lab=vss}
-T {Mdc, 32 units like Md on the filtered gate f, so Md keeps 1/33 of the sense current at dc} 840 -20 0 0 0.2 0.2 {}
+T {Mdc, 32 units like Md, mirror the replica current from the 18 units of Mr, so Md keeps 1/9 of the sense current at dc} 840 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 160 0 0 {name=M6[31:0] L=0.5 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 130 0 0 {name=l21 lab=sn}
 C {devices/lab_pin.sym} 780 160 0 0 {name=l22 lab=vbc}
@@ -73,3 +73,10 @@ C {devices/lab_pin.sym} 1600 490 0 0 {name=l35 lab=xl}
 C {devices/lab_pin.sym} 1600 550 0 0 {name=l36 lab=xd}
 C {devices/lab_pin.sym} 1580 520 0 0 {name=l37 lab=vss}
 T {8 um, about 7.6 kohm, damps the lead above 10 MHz} 1640 500 0 0 0.2 0.2 {}
+T {replica mirror} 800 340 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 480 0 0 {name=M9[17:0] L=1 W=16 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 450 0 0 {name=l38 lab=ro}
+C {devices/lab_pin.sym} 780 480 0 0 {name=l39 lab=ro}
+C {devices/lab_pin.sym} 820 510 0 0 {name=l40 lab=vss}
+C {devices/lab_pin.sym} 820 480 0 0 {name=l41 lab=vss}
+T {Mr, 18 diode units like Md for the half-width replica, drawn among the Mdc units} 840 460 0 0 0.2 0.2 {}
