@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-CELLS := bias error_amp gate_driver pass_slice sense_slice ffrc injector pg_comparator enable divider bleeder
+CELLS := bias error_amp gate_driver pass_slice sense_slice gate_filter wake_hold gate_window sense_servo cascode_bias vb_precharge dc_removal injector pg_comparator enable divider bleeder
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/moire_rail.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

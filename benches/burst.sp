@@ -1,8 +1,9 @@
-burst rejection, 1 MHz 20 mVpp supply ripple from en, 10 mA
+burst rejection, 1 MHz 20 mVpp supply ripple from en, 10 mA, ripple delay param
 .include $ROOT/benches/fixture.spice
 .include $ROOT/spice/moire_rail.spice
+.param delay=0
 
-vsupply vsrc 0 dc {vdd} sin({vdd} 10m 1meg)
+vsupply vsrc 0 dc {vdd} sin({vdd} 10m 1meg {delay})
 xfixture vsrc vin vref ibias macro_fixture
 xen en enable_driver delay=0.2u
 xdut vin 0 vout vref ibias en pg moire_rail

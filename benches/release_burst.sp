@@ -1,10 +1,11 @@
-supply rejection through a 20 to 10 mA load release, 1 MHz 20 mVpp ripple, 1 us edge and 100 us ramp
+supply rejection through a 20 to 10 mA load release, 1 MHz 20 mVpp ripple, 1 us edge and 100 us ramp, ripple delay param
 .include $ROOT/benches/fixture.spice
 .include $ROOT/spice/moire_rail.spice
 
 .param fall = 1u
+.param delay = 0
 
-vsupply vsrc 0 dc {vdd} sin({vdd} 10m 1meg)
+vsupply vsrc 0 dc {vdd} sin({vdd} 10m 1meg {delay})
 xfixture vsrc vin vref ibias macro_fixture
 ven en 0 dc {vdig}
 xdut vin 0 vout vref ibias en pg moire_rail

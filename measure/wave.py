@@ -178,6 +178,44 @@ def release_burst(edge_path, ramp_path):
     return figures
 
 
+def step_ends(time, level):
+    # ends of the step down and of the later step up, where the level comes within 1 % of the
+    # step from its new value
+    high, low = np.max(level), np.min(level)
+    if high - low < 0.01:
+        raise MeasureError("no line step in the run")
+    down = crossing(time, level, low + 0.01 * (high - low), rising=False)
+    up = crossing(time, level, high - 0.01 * (high - low), rising=True, after=down)
+    return down, up
+
+
+def line_step(path):
+    table = read_table(path)
+    time = column(table, "time")
+    figures = {}
+    for case, t_end in zip(("down", "up"), step_ends(time, column(table, "v(level)"))):
+        early = rejection_after(table, t_end, 3e-6)
+        late = rejection_after(table, t_end, 50e-6)
+        figures[f"line_{case}_early_db"] = early
+        figures[f"line_{case}_late_db"] = late
+        figures[f"line_{case}_psrr_db"] = min(early, late)
+    return figures
+
+
+def wake_step(path):
+    table = read_table(path)
+    time = column(table, "time")
+    enable = column(table, "v(en)")
+    load = column(table, "i(vload)")
+    t_en = crossing(time, enable, 0.5 * np.max(enable))
+    if np.max(load) - np.min(load) < 1e-3:
+        raise MeasureError("no load step in the run")
+    t_step = crossing(time, load, 0.5 * (np.min(load) + np.max(load)))
+    if t_step > t_en + 3e-6:
+        raise MeasureError("the load step comes after the window")
+    return {"wake_step_psrr_db": rejection_after(table, t_en)}
+
+
 FIGURES = {
     "wake": (wake, 1),
     "burst": (burst, 1),
@@ -185,6 +223,8 @@ FIGURES = {
     "load_step": (load_step, 1),
     "release_burst": (release_burst, 2),
     "en_restart": (en_restart, 1),
+    "line_step": (line_step, 1),
+    "wake_step": (wake_step, 1),
 }
 
 

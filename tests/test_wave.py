@@ -251,3 +251,69 @@ def test_main_needs_both_release_files(tmp_path):
     edge = release_table(tmp_path / "edge.dat", 1e-6, 0.1, 0.1)
     with pytest.raises(MeasureError):
         wave.main(["wave", "release_burst", str(edge)])
+
+
+def line_table(path, gains):
+    # 1.80 V stepping to 1.75 V from 2 to 3 us and back from 60 to 61 us; the four gains hold from
+    # 2 us after each step's end to 30 us after it, then until the next event, with 6 dB elsewhere
+    time = np.linspace(0, 117e-6, int(117e-6 / 5e-9) + 1)
+    level = np.interp(time, [0, 2e-6, 3e-6, 60e-6, 61e-6, time[-1]], [1.80, 1.80, 1.75, 1.75, 1.80, 1.80])
+    gain = np.full_like(time, 0.5)
+    for end, early, late in ((3e-6, gains[0], gains[1]), (61e-6, gains[2], gains[3])):
+        gain = np.where((time > end + 2e-6) & (time < end + 30e-6), early, gain)
+        gain = np.where((time >= end + 30e-6) & (time < end + 57e-6), late, gain)
+    vin = level + 0.01 * np.sin(2 * np.pi * 1e6 * time)
+    vout = 1.5 + gain * 0.01 * np.sin(2 * np.pi * 1e6 * time - 0.4)
+    return write_table(path, {"time": time, "v(level)": level, "v(vin)": vin, "v(vout)": vout})
+
+
+@pytest.mark.parametrize("gains", [(0.1, 0.01, 0.02, 0.05), (0.01, 0.1, 0.05, 0.02)])
+def test_line_step_reads_each_window_after_each_step(tmp_path, gains):
+    figures = wave.line_step(line_table(tmp_path / "line.dat", gains))
+    down_early, down_late, up_early, up_late = (-20 * np.log10(gain) for gain in gains)
+    assert figures["line_down_early_db"] == pytest.approx(down_early, abs=0.05)
+    assert figures["line_down_late_db"] == pytest.approx(down_late, abs=0.05)
+    assert figures["line_up_early_db"] == pytest.approx(up_early, abs=0.05)
+    assert figures["line_up_late_db"] == pytest.approx(up_late, abs=0.05)
+    assert figures["line_down_psrr_db"] == pytest.approx(min(down_early, down_late), abs=0.05)
+    assert figures["line_up_psrr_db"] == pytest.approx(min(up_early, up_late), abs=0.05)
+
+
+def test_line_step_without_a_step_fails(tmp_path):
+    table = wave.read_table(line_table(tmp_path / "line.dat", (0.1, 0.1, 0.1, 0.1)))
+    table["v(level)"] = np.full_like(table["time"], 1.80)
+    with pytest.raises(MeasureError):
+        wave.line_step(write_table(tmp_path / "flat.dat", table))
+
+
+def test_line_step_without_the_step_up_fails(tmp_path):
+    table = wave.read_table(line_table(tmp_path / "line.dat", (0.1, 0.1, 0.1, 0.1)))
+    table = {name: values[table["time"] < 59e-6] for name, values in table.items()}
+    with pytest.raises(MeasureError):
+        wave.line_step(write_table(tmp_path / "short.dat", table))
+
+
+def wake_step_table(path, step_at):
+    enable = np.where(TIME < 0.2e-6, 0.0, 1.8)
+    load = np.interp(TIME, [0, step_at, step_at + 1e-6, TIME[-1]], [0, 0, 19.9e-3, 19.9e-3])
+    vin = 1.75 + 0.01 * np.sin(2 * np.pi * 1e6 * TIME)
+    gain = np.where(TIME < 2.5e-6, 0.3, 0.05)
+    vout = 1.5 + gain * 0.01 * np.sin(2 * np.pi * 1e6 * TIME + 0.7)
+    return write_table(path, {"time": TIME, "v(en)": enable, "v(vin)": vin, "v(vout)": vout, "i(vload)": load})
+
+
+def test_wake_step_reads_from_en(tmp_path):
+    figures = wave.wake_step(wake_step_table(tmp_path / "wake_step.dat", 1e-6))
+    assert figures["wake_step_psrr_db"] == pytest.approx(-20 * np.log10(0.05), abs=0.05)
+
+
+def test_wake_step_with_the_step_after_the_window_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        wave.wake_step(wake_step_table(tmp_path / "late.dat", 6e-6))
+
+
+def test_wake_step_without_a_load_column_fails(tmp_path):
+    table = wave.read_table(wake_step_table(tmp_path / "wake_step.dat", 1e-6))
+    del table["i(vload)"]
+    with pytest.raises(MeasureError):
+        wave.wake_step(write_table(tmp_path / "no_load.dat", table))

@@ -74,9 +74,15 @@ C {devices/lab_pin.sym} 1600 550 0 0 {name=l36 lab=xd}
 C {devices/lab_pin.sym} 1580 520 0 0 {name=l37 lab=vss}
 T {8 um, about 7.6 kohm, damps the lead above 10 MHz} 1640 500 0 0 0.2 0.2 {}
 T {replica mirror} 800 340 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 480 0 0 {name=M9[17:0] L=1 W=16 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 820 450 0 0 {name=l38 lab=ro}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 480 0 0 {name=M9[16:0] L=1 W=16 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 450 0 0 {name=l38 lab=rc}
 C {devices/lab_pin.sym} 780 480 0 0 {name=l39 lab=ro}
 C {devices/lab_pin.sym} 820 510 0 0 {name=l40 lab=vss}
 C {devices/lab_pin.sym} 820 480 0 0 {name=l41 lab=vss}
-T {Mr, 18 diode units like Md for the half-width replica, drawn among the Mdc units} 840 460 0 0 0.2 0.2 {}
+T {Mr, 18 units like Md for the half-width replica, drawn among the Mdc units, gates on the top of their cascodes} 840 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 640 0 0 {name=M10[16:0] L=0.5 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 610 0 0 {name=l42 lab=ro}
+C {devices/lab_pin.sym} 780 640 0 0 {name=l43 lab=vbc}
+C {devices/lab_pin.sym} 820 670 0 0 {name=l44 lab=rc}
+C {devices/lab_pin.sym} 820 640 0 0 {name=l45 lab=vss}
+T {Mr cascodes like the Mdc cascodes, so rc sits on xc and the ratio holds at every current} 840 620 0 0 0.2 0.2 {}

@@ -11,14 +11,14 @@ xdut vin 0 vout vref ibias en pg moire_rail
 iload vout 0 dc {iload}
 
 .control
-save v(xdut.xcore.g) v(xdut.xcore.gf) v(xdut.xcore.z) v(xdut.xcore.f) v(pg)
+save v(xdut.xcore.g) v(xdut.xcore.gf) v(vout) v(xdut.xcore.xffrc.r) v(pg)
 op
 * with no current in the 13 Mohm filter at dc, any offset is leakage into gf
 let gate = 1000 * abs(v(xdut.xcore.gf) - v(xdut.xcore.g))
-let coupling = 1000 * abs(v(xdut.xcore.f) - v(xdut.xcore.z))
+let reference = 1000 * abs(v(xdut.xcore.xffrc.r) - v(vout))
 let good = v(pg)
 echo "gf_offset_mv = $&gate"
-echo "coupling_offset_mv = $&coupling"
+echo "reference_offset_mv = $&reference"
 echo "pg_at_op = $&good"
 .endc
 .end

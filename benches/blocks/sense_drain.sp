@@ -1,4 +1,5 @@
 sense drain and cancellation ratio of the ffrc block at 1 MHz, 10 mA
+.include $ROOT/spice/moire_rail.spice
 
 .param iload=10m
 
@@ -50,23 +51,32 @@ vinjector vout voutcell 0
 vtrk trk 0 0
 etrk trk_b 0 vin 0 1
 
-xsense vin g gf vout sx cg sosense sense_slice
+xsense vin g gf vout sx cg sosense rx cr rosense sense_slice
 vsense sosense so 0
-xffrc vin 0 voutcell g gf sx cg so nbias pbias trk trk_b sn z f vb vbc ffrc
-xinjector vin 0 voutcell sn z f vb vbc pbias injector
+vreplica rosense ro 0
+xffrc vin 0 voutcell g gf sx cg so rx cr nbias pbias trk trk_b sn z vb vbc ffrc
+xinjector vin 0 voutcell sn z ro vb vbc pbias injector
 
 .control
-save v(vin) v(vout) v(sx) v(g) v(gf) i(vslices) i(vinjector) i(vsense) i(vload)
+save v(vin) v(vout) v(sx) v(rx) v(xffrc.r) v(g) v(gf) i(vslices) i(vinjector) i(vsense) i(vreplica) i(vload)
 op
 let offset = 1000 * (v(sx) - v(vout))
 let bias = 1e6 * i(vinjector)
 let sense = 1e6 * i(vsense)
+let replica_offset = 1000 * (v(rx) - v(xffrc.r))
+let replica_share = 2 * i(vreplica) / i(vsense)
 echo "sense_drain_dc_mv = $&offset"
+echo "replica_drain_dc_mv = $&replica_offset"
+echo "replica_share = $&replica_share"
 echo "injector_bias_ua = $&bias"
 echo "sense_current_ua = $&sense"
 
 ac lin 1 1meg 1meg
 let drain = 100 * mag((v(sx) - v(vout)) / v(vin))
+let replica_vsd = 100 * mag((v(vin) - v(rx)) / v(vin))
+let replica_ripple = 100 * mag(2 * i(vreplica) / i(vsense))
+echo "replica_vsd_ripple_pct = $&replica_vsd"
+echo "replica_ripple_pct = $&replica_ripple"
 let passac = 16 / 15 * i(vslices)
 let error = 100 * mag((i(vinjector) - passac) / passac)
 let ratio = i(vinjector) / passac

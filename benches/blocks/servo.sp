@@ -1,4 +1,5 @@
 return ratio of the sense drain servo at 10 mA, Middlebrook double injection at the servo input
+.include $ROOT/spice/moire_rail.spice
 
 .param iload=10m
 
@@ -42,14 +43,18 @@ etrk trk_b 0 vin 0 1
 
 * the loop is opened between the sense drain and the servo input, where vprobe carries the
 * voltage injection and iprobe the current injection, and neither moves the operating point
-xsense vin g gf vout sx cg so sense_slice
-xffrc vin 0 vout g gf sxservo cg so nbias pbias trk trk_b sn z f vb vbc ffrc
-xinjector vin 0 vout sn z f vb vbc pbias injector
+xsense vin g gf vout sx cg so rx cr ro sense_slice
+xffrc vin 0 vout g gf sxservo cg so rxservo cr nbias pbias trk trk_b sn z vb vbc ffrc
+xinjector vin 0 vout sn z ro vb vbc pbias injector
 vprobe sxservo sx dc 0 ac 1
 iprobe 0 sx dc 0 ac 0
 
+* the replica's servo is opened the same way between rx and its input
+vprober rxservo rx dc 0 ac 0
+iprober 0 rx dc 0 ac 0
+
 .control
-save v(sx) v(sxservo) i(vprobe)
+save v(sx) v(sxservo) i(vprobe) v(rx) v(rxservo) i(vprober)
 op
 ac dec 40 1k 1g
 let tv = -v(sx) / v(sxservo)
@@ -66,5 +71,18 @@ let tmag = db(t)
 meas ac servo_dc_gain_db find tmag at=1k
 meas ac servo_gain_1mhz_db find tmag at=1meg
 meas ac servo_crossover_hz when tmag=0 fall=1
+
+* replica servo
+alter @iprobe[acmag] = 0
+alter @vprober[acmag] = 1
+ac dec 40 1k 1g
+let tv = -v(rx) / v(rxservo)
+
+alter @vprober[acmag] = 0
+alter @iprober[acmag] = 1
+ac dec 40 1k 1g
+let ti = (1 + i(vprober)) / (-i(vprober))
+let t = (ac3.tv * ti - 1) / (ac3.tv + ti + 2)
+wrdata replica_loop.dat t
 .endc
 .end

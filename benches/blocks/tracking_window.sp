@@ -1,4 +1,4 @@
-trip windows of the gate filter and coupling filter tracking in the ffrc block, dc
+trip windows of the gate filter tracking, dc
 
 * bias diodes as the bias cell draws them
 vsupply vin 0 dc {vdd}
@@ -11,32 +11,21 @@ xbiasp pbias pbias vin vin sky130_fd_pr__pfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 
 vtrk trk 0 0
 etrk trk_b 0 vin 0 1
 
-* gates and filter nodes held where they sit near 10 mA, the sense branch at its operating point
+* gates held where they sit near 10 mA
 vg g 0 dc 0.8
 vgf gf 0 dc 0.8
-vz z 0 dc 0.45
-vf f 0 dc 0.45
-vvout vout 0 dc 1.5
-vsx sx 0 dc 1.5
-vso so 0 dc 0.6
-vsn sn 0 dc 0.35
-xffrc vin 0 vout g gf sx cg so nbias pbias trk trk_b sn z f vb vbc ffrc
+xwindow vin 0 nbias g gf trk_b gate_window
 
 .control
-save v(g) v(z) v(xffrc.pull) v(xffrc.pull_b) v(xffrc.up) v(xffrc.up_b) v(xffrc.join) v(xffrc.join_b)
+save v(g) v(xwindow.pull) v(xwindow.pull_b) v(xwindow.up) v(xwindow.up_b)
 
 * each window is read where its output inverter pair crosses, so it needs no supply value
 dc vg 0.5 1.1 1m
-meas dc g_down when v(xffrc.pull)=v(xffrc.pull_b) cross=1
-meas dc g_up when v(xffrc.up)=v(xffrc.up_b) cross=1
+meas dc g_down when v(xwindow.pull)=v(xwindow.pull_b) cross=1
+meas dc g_up when v(xwindow.up)=v(xwindow.up_b) cross=1
 let down = 1000 * (0.8 - g_down)
 let up = 1000 * (g_up - 0.8)
 echo "window_down_mv = $&down"
 echo "window_up_mv = $&up"
-
-dc vz 0.2 0.8 1m
-meas dc z_join when v(xffrc.join)=v(xffrc.join_b) cross=1
-let coupling = 1000 * (z_join - 0.45)
-echo "window_coupling_mv = $&coupling"
 .endc
 .end
