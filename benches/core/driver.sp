@@ -23,8 +23,8 @@ vdiode vin vindiode 0
 xdriver vindiode 0 a g ncas gate_driver
 
 * next stage: the pass array on an output held at 1.5 V, fifteen slices and the one drawn in
-* the sense slice, whose sense device and cascode are held off; the drawn slice's current is
-* read on vdrawn
+* the sense slice, whose sense and replica devices and their cascodes are held off; the drawn
+* slice's current is read on vdrawn
 vload vout 0 dc 1.5
 xslice1 vin g vout pass_slice
 xslice2 vin g vout pass_slice
@@ -42,7 +42,7 @@ xslice13 vin g vout pass_slice
 xslice14 vin g vout pass_slice
 xslice15 vin g vout pass_slice
 vdrawn voutdrawn vout 0
-xsense vin g vin voutdrawn vout vin vout sense_slice
+xsense vin g vin voutdrawn vout vin vout vout vin vout sense_slice
 
 .control
 set wr_singlescale

@@ -1,16 +1,10 @@
-sense slice alone: sense current against its own pass slice at 1 MHz, 10 mA
+sense slice alone: sense current against its own pass slice at 1 MHz, replica dc current against half the sense current, 10 mA
 
 .param iload=10m
 
 * supply with its ripple source
 vsupply vsrc 0 dc {vdd} ac 1
 rsupply vsrc vin 20m
-
-* bias cell from a 10 uA source as at the macro pin
-ibias 0 nbias dc 10u
-rbias nbias 0 1meg
-cbias nbias 0 0.2p
-xbias vin 0 nbias pbias ncas pcas bias
 
 * pass gate one vsg below vin through the driver diode's impedance, vsg set at dc so that
 * the slice carries its sixteenth of iload; the 1 F integrator is still at every test frequency
@@ -21,31 +15,44 @@ gsg 0 vsg cur='iload / 16 - i(vslice)'
 csg vsg 0 1
 rsg vsg 0 1g
 
+* filtered gate as the gate filter leaves it: on g at dc, on vin at 1 MHz
+egf gf 0 vol='v(vin) - min(max(v(vsg), 0.2), 1.8)'
+
 * output held at 1.5 V, the slice's pass current read on vslice
 vload vout 0 dc 1.5
 vslice voutcell vout 0
 
-* filter released: trk low, trk_b on vin
-vtrk trk 0 0
-etrk trk_b 0 vin 0 1
+* bench servos in place of the macro's: each cascode gate moves 1000 times the error of its
+* drain against vout, so that sx and rx sit within a fraction of a millivolt of vout
+ecg cg 0 vol='0.65 + 1000 * (v(vout) - v(sx))'
+ecr cr 0 vol='0.65 + 1000 * (v(vout) - v(rx))'
 
-* next stages: the ffrc block's servo, gate filter and second cascode, then the injector
-xsense vin g gf voutcell sx cg socell sense_slice
+* cascode drains near their voltages in the macro, the sense and replica currents read on
+* vsense and vreplica
+vso so 0 dc 0.8
+vro ro 0 dc 0.45
 vsense socell so 0
-xffrc vin 0 vout g gf sx cg so nbias pbias trk trk_b sn z f vb vbc ffrc
-xinjector vin 0 vout sn z f vb vbc pbias injector
+vreplica rocell ro 0
+xsense vin g gf voutcell sx cg socell rx cr rocell sense_slice
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vin) v(vout) v(sx) i(vslice) i(vsense)
+save v(vin) v(vout) v(sx) v(rx) i(vslice) i(vsense) i(vreplica)
 op
 let pass = 1e6 * i(vslice)
 let sense = 1e6 * i(vsense)
+let replica = 1e6 * i(vreplica)
 let offset = 1000 * (v(sx) - v(vout))
+let replica_offset = 1000 * (v(rx) - v(vout))
 echo "pass_slice_ua = $&pass"
 echo "sense_ua = $&sense"
+echo "replica_ua = $&replica"
 echo "sense_drain_dc_mv = $&offset"
+echo "replica_drain_dc_mv = $&replica_offset"
+let sense = i(vsense)
+let replica = i(vreplica)
+wrdata replica.dat replica sense
 
 ac lin 1 1meg 1meg
 let sense = i(vsense)
