@@ -66,3 +66,15 @@ def test_main_prints_figures_and_refuses_missing_vectors(tmp_path, capsys):
         core.main(["core", str(path), "out", "sense", "16", "injector_gain_error_pct"])
     with pytest.raises(core.MeasureError):
         core.main(["core", str(path), "out", "in", "16"])
+
+
+def test_replica_at_half_the_sense_current(tmp_path, capsys):
+    path = write(tmp_path, " v-sweep replica sense\n 0 3.09e-4 6.25e-4\n")
+    core.main(["core", str(path), "replica", "sense", "0.5", "replica_ratio_error_pct"])
+    printed = capsys.readouterr().out
+    assert "replica_ratio_error_pct = 1.12" in printed
+    assert "phase" not in printed
+    assert core.ratio_error(6.25e-4, 6.25e-4, 0.5)[0] == pytest.approx(100)
+    assert core.ratio_error(1.5625e-4, 6.25e-4, 0.5)[0] == pytest.approx(50)
+    with pytest.raises(core.MeasureError):
+        core.main(["core", str(path), "sense", "replica", "0.5"])
