@@ -891,3 +891,47 @@ was not run. The concern of Design review, finding 14, therefore stands for part
 spread at ss_hot and 20 mA. A mean trip near 150 mV at ss_hot would clear three sigma of the
 present spread, as would a smaller spread of the window's tail and reference units. Neither was
 tried.
+
+Stacked vias on the replica drains
+----------------------------------
+The replica's drains in the sense slice rise through a via1 and a via2 at one point to the metal3
+rail of rx, which runs between the vout and vin rails. The first draw gave each stack only the
+metal2 of its two vias, and the cell failed both decks at each of the three replica pairs (3 of
+m2.5 and 3 of via2.5 in KLayout, 24 each of met2.5 and via2.4a in Magic). That draw was not
+committed. A metal2 pad of 0.4 by 0.32 um around each stack leaves 0.165 um to the rails on
+either side, and the cell of commit a395a7e passes both decks and matches its schematic.
+
+Injector gain with the replica mirror
+-------------------------------------
+With the dc sink on the replica mirror (18 Mr units) and vb at the macro's values of commit
+0a3f84f, the injector row reads 3.84 % at tt, 2.66 % at ss_cold, 6.03 % at ss_hot, 1.94 % at
+ff_cold and 5.16 % at ff_hot against 3 % (``signoff run signoff/moire_rail_core.toml`` of commit
+e238e75, extracted). The schematic reads 3.93 % at tt, so the drawing is not the cause. Before
+the replica the row read 0.88 % at tt and 2.84 % at worst (run of commit 8334297, extracted).
+
+Md carries more than its share. The Mdc units run with their drains at xc, 0.24 V at tt, while
+the Mr diodes sit at 0.55 V, so the sink takes 83 % of the sense current instead of 32/36 of it,
+and Md carries 106 uA where 69 uA was meant. Through its one-unit cascode on vb (0.867 V at tt)
+that current leaves xd at 0.17 V, where Md and Mi run in triode and their ratio at 1 MHz follows
+drain voltages that the two cascodes do not hold equal. With vb raised to 0.95 V in a scratch
+copy of the bench the schematic reads 0.72 % at tt, and 0.06 % at 1.05 V.
+
+Scratch copies of commit e238e75 with the count of Mr units changed in the schematic and the
+script (extracted, injector bench) give Md's dc current and the row's figure at each corner:
+
+========================  ========  ========  ========  ========  ========
+Mr units                  tt        ss_cold   ss_hot    ff_cold   ff_hot
+========================  ========  ========  ========  ========  ========
+18, Md current (uA)       105.7     119.7     95.5      116.3     92.9
+18, gain error (%)        3.84      2.66      6.03      1.94      5.16
+17, Md current (uA)       76.1      90.4      66.2      86.6      63.2
+17, gain error (%)        1.09      0.67      1.89      0.66      1.59
+16, Md current (uA)       42.2      57.0      32.2      53.0      28.9
+16, gain error (%)        0.45      0.39      0.95      0.44      0.53
+========================  ========  ========  ========  ========  ========
+
+With 17 units the 10 mismatch samples at tt read 0.69 to 2.44 %. Every count from 16 to 20 passes
+both DRC decks and LVS against a schematic with the same count. The count and vb belong to the
+injector and ffrc schematics, which this change leaves as they are, so the row stays missed at
+tt, ss_hot and ff_hot and is listed in ``signoff/pending``. 17 units put Md near its intended
+share and meet the row at every corner. A higher vb was run only at tt.
