@@ -2,8 +2,8 @@ source [file join [file dirname [info script]] common.tcl]
 new_cell injector
 
 # Md, Mdc, Mi and the Mr diodes as two-finger units of W = 8 around a shared drain, each unit
-# named by its drain; Md at the centre and the others mirrored about it, so that all share one
-# centroid, with the Mr units spread among the Mdc units
+# named by its drain. Md is at the centre and the others are mirrored about it, so that all
+# share one centroid, with the Mr units spread among the Mdc units.
 set diodes 18
 set near [expr {$diodes / 2}]
 set half {}

@@ -15,15 +15,15 @@ gsg 0 vsg cur='iload / 16 - i(vslice)'
 csg vsg 0 1
 rsg vsg 0 1g
 
-* filtered gate as the gate filter leaves it: on g at dc, on vin at 1 MHz
+* filtered gate on g at dc and on vin at 1 MHz, as the gate filter leaves it
 egf gf 0 vol='v(vin) - min(max(v(vsg), 0.2), 1.8)'
 
 * output held at 1.5 V, the slice's pass current read on vslice
 vload vout 0 dc 1.5
 vslice voutcell vout 0
 
-* bench servos in place of the macro's: each cascode gate moves 1000 times the error of its
-* drain against vout, so that sx and rx sit within a fraction of a millivolt of vout
+* bench servos stand in for the macro's, each cascode gate moving by 1000 times its drain's
+* error against vout, so that sx and rx sit within a fraction of a millivolt of vout
 ecg cg 0 vol='0.65 + 1000 * (v(vout) - v(sx))'
 ecr cr 0 vol='0.65 + 1000 * (v(vout) - v(rx))'
 
