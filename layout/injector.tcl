@@ -1,21 +1,21 @@
 source [file join [file dirname [info script]] common.tcl]
 new_cell injector
 
-# Md, Mdc, Mi and the Mr diodes as two-finger units of W = 8 around a shared drain, each unit
+# Md, Mdc, Mi and the Mr units as two-finger units of W = 8 around a shared drain, each unit
 # named by its drain. Md is at the centre and the others are mirrored about it, so that all
 # share one centroid, with the Mr units spread among the Mdc units.
-set diodes 18
+set diodes 17
 set near [expr {$diodes / 2}]
 set half {}
 for {set k 0} {$k < 8} {incr k} {
     lappend half xc xi xc
     for {set r [expr {$k * $near / 8}]} {$r < ($k + 1) * $near / 8} {incr r} {
-        lappend half ro
+        lappend half rc
     }
 }
 
 # an odd count leaves one Mr unit beside Md, off the centroid by 1/diodes of a unit
-set units [concat $half xd [lrepeat [expr {$diodes % 2}] ro] [lreverse $half]]
+set units [concat $half xd [lrepeat [expr {$diodes % 2}] rc] [lreverse $half]]
 set nf [expr {2 * [llength $units] + 2}]
 
 device array sky130::sky130_fd_pr__nfet_01v8_lvt w 8 l 1 nf $nf guard 1 viagl 100 viagr 100
@@ -40,7 +40,7 @@ place lead $xc $yc
 set xr [expr {$xc + [half_width lead] + 2.5}]
 place damper $xr $yc
 
-# array rails: vss, xc, xi, ro and xd across the fingers, the gate rails z and ro above
+# array rails: vss, xc, xi, rc and xd across the fingers, the gate rails z and ro above
 set alft 0
 set argt [expr {2 * [half_width array]}]
 set pad 4.275
@@ -49,12 +49,12 @@ foreach net {xc xi xd} y {1 -1 -3} {
     set rail($net) $y
     rect metal2 [expr {[strip array 2] - 0.2}] [expr {$y - 0.35}] [expr {max([strip array [expr {$nf - 2}]], $xr + 1.5) + 0.2}] [expr {$y + 0.35}]
 }
-set rail(ro) -2
+set rail(rc) -2
 rect metal2 [expr {[strip array 2] - 0.2}] -2.35 [expr {[strip array [expr {$nf - 2}]] + 0.2}] -1.65
 set gate(xd) z
 set gate(xi) z
 set gate(xc) ro
-set gate(ro) ro
+set gate(rc) ro
 set top(z) [expr {$pad + 1.08}]
 set top(ro) [expr {$pad + 1.68}]
 foreach net {z ro} {
@@ -143,24 +143,6 @@ riser [finger outputs 6] $rail(xi) $rows(xi)
 riser [finger outputs 16] $rail(xi) $rows(xi)
 riser [finger cascodes 36] $top(z) $rows(z)
 
-# each Mr drain strip rises to the ro gate rail, clear of the risers above
-set risers [list [finger cascodes 8] [finger cascodes 16] [finger cascodes 24] [finger cascodes 33] [finger cascodes 36] [finger outputs 6] [finger outputs 16] [expr {$xr + 1.5}]]
-for {set k 0} {$k < [llength $units]} {incr k} {
-    if {[lindex $units $k] ne "ro"} {
-        continue
-    }
-    set x [strip array [expr {2 * $k + 2}]]
-    set clear 1
-    foreach other $risers {
-        if {abs($x - $other) < 1.2} {
-            set clear 0
-        }
-    }
-    if {$clear} {
-        riser $x $rail(ro) $top(ro)
-    }
-}
-
 # follower: drain on z, source and well ring on vin, gate on pbias
 set yvin [expr {$yf + 0.6}]
 rect metal2 [expr {$xf - [half_width follower] - 0.2}] [expr {$yvin - 0.25}] [expr {$xf + [half_width follower] + 0.2}] [expr {$yvin + 0.25}]
@@ -192,6 +174,7 @@ pin vout metal2 [expr {[strip outputs 12]}] [expr {$rows(vout) + 0.25}]
 pin sn metal2 [expr {[finger cascodes 10]}] $rows(sn)
 pin z metal2 [expr {[finger array 10]}] $top(z)
 pin ro metal2 [expr {[finger array 10]}] $top(ro)
+pin rc metal2 [expr {[strip array 2] + 0.5}] $rail(rc)
 pin vb metal2 [expr {[finger cascodes 35]}] $ypad
 pin vbc metal2 [expr {[finger cascodes 10]}] $ypad
 pin pbias metal2 [expr {$xf + 0.3}] $ygate

@@ -36,8 +36,8 @@ xpass15 vin g vout pass_slice
 
 * ripple cancellation
 xsense vin g gf vout sx cg so rx cr ro sense_slice
-xffrc vin vss vout g gf sx cg so rx cr ibias pbias trk trk_b sn z vb vbc ffrc
-xinjector vin vss vout sn z ro vb vbc pbias injector
+xffrc vin vss vout g gf sx cg so rx cr ro rc ibias pbias trk trk_b sn z vb vbc ffrc
+xinjector vin vss vout sn z ro rc vb vbc pbias injector
 
 * power good window
 xuv vin vss uv vref ibias uv_ok en_b pg_comparator
@@ -47,7 +47,7 @@ xov vin vss vref ov ibias ov_ok en_b pg_comparator
 xcout vout vss output_cap
 
 * estimated wire loads of the nets routed between cells
-xwires vss g gf a_driver fb_divider uv ov sx cg so rx cr ro ibias pbias ncas pcas trk trk_b uv_ok ov_ok en_b core_wires
+xwires vss g gf a_driver fb_divider uv ov sx cg so rx cr ro rc ibias pbias ncas pcas trk trk_b uv_ok ov_ok en_b core_wires
 
 .ends moire_rail_core
 
@@ -58,7 +58,7 @@ xc vout vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=55 m=55
 
 * The pass gate runs the length of the array. The injector's nets (sn, z, ro, vb, vbc) lie in its
 * drawn array, which extraction covers. The model's loop block loads its nets with this cell too.
-.subckt core_wires vss g gf a fb uv ov sx cg so rx cr ro ibias pbias ncas pcas trk trk_b uv_ok ov_ok en_b
+.subckt core_wires vss g gf a fb uv ov sx cg so rx cr ro rc ibias pbias ncas pcas trk trk_b uv_ok ov_ok en_b
 cw_g g vss 150f
 cw_gf gf vss 40f
 cw_a a vss 30f
@@ -71,6 +71,7 @@ cw_so so vss 30f
 cw_rx rx vss 30f
 cw_cr cr vss 30f
 cw_ro ro vss 30f
+cw_rc rc vss 30f
 cw_ibias ibias vss 40f
 cw_pbias pbias vss 40f
 cw_ncas ncas vss 30f
@@ -84,7 +85,7 @@ cw_en_b en_b vss 10f
 
 * ripple cancellation around the drawn sense slice and injector: gate filter, drain servos, the
 * replica's drain reference and the cascode bias
-.subckt ffrc vin vss vout g gf sx cg so rx cr nbias pbias trk trk_b sn z vb vbc
+.subckt ffrc vin vss vout g gf sx cg so rx cr ro rc nbias pbias trk trk_b sn z vb vbc
 
 * gate filter, its bypass and window
 xfilter vin vss g gf trk trk_b settle settle_b gate_filter
@@ -98,8 +99,8 @@ xreplica vin vss nbias pbias r rx cr vin sense_servo
 * replica drain reference and its re-seat
 xreference vin vss vout nbias z r settle trk_b dc_removal
 
-* cascode bias and second sense cascode
-xcascode vin vss pbias so sn vb vbc trk trk_b vbp vbd cascode_bias
+* cascode bias, second sense cascode and the replica mirror's cascodes
+xcascode vin vss pbias so sn vb vbc trk trk_b vbp vbd ro rc cascode_bias
 xprecharge vin vss pbias vb vbp vbd vb_precharge
 
 xwires vss settle settle_b r vbp vbd ffrc_wires

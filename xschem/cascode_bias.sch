@@ -15,6 +15,8 @@ C {devices/ipin.sym} -600 -80 0 0 {name=p8 lab=trk}
 C {devices/ipin.sym} -600 -40 0 0 {name=p9 lab=trk_b}
 C {devices/iopin.sym} -600 0 0 0 {name=p10 lab=vbp}
 C {devices/iopin.sym} -600 40 0 0 {name=p11 lab=vbd}
+C {devices/iopin.sym} -600 80 0 0 {name=p12 lab=ro}
+C {devices/iopin.sym} -600 120 0 0 {name=p13 lab=rc}
 T {cascode bias and second sense cascode} 0 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M12 L=2 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l61 lab=vb}
@@ -69,3 +71,9 @@ C {devices/lab_pin.sym} 780 640 0 0 {name=l355 lab=trk}
 C {devices/lab_pin.sym} 820 670 0 0 {name=l356 lab=vbc}
 C {devices/lab_pin.sym} 820 640 0 0 {name=l357 lab=vss}
 T {bypasses R5 during wake-up} 840 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 640 0 0 {name=M10[16:0] L=0.5 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 610 0 0 {name=l92 lab=ro}
+C {devices/lab_pin.sym} 1580 640 0 0 {name=l93 lab=vbc}
+C {devices/lab_pin.sym} 1620 670 0 0 {name=l94 lab=rc}
+C {devices/lab_pin.sym} 1620 640 0 0 {name=l95 lab=vss}
+T {Mr cascodes, 17 units like the Mdc cascodes, so rc sits on xc and the replica mirror holds its ratio at every current} 1640 620 0 0 0.2 0.2 {}

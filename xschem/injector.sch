@@ -10,6 +10,7 @@ C {devices/iopin.sym} -400 -120 0 0 {name=p3 lab=vout}
 C {devices/iopin.sym} -400 -80 0 0 {name=p4 lab=sn}
 C {devices/opin.sym} -400 -40 0 0 {name=p5 lab=z}
 C {devices/iopin.sym} -400 0 0 0 {name=p6 lab=ro}
+C {devices/iopin.sym} -400 160 0 0 {name=p10 lab=rc}
 C {devices/ipin.sym} -400 40 0 0 {name=p7 lab=vb}
 C {devices/ipin.sym} -400 80 0 0 {name=p8 lab=vbc}
 C {devices/ipin.sym} -400 120 0 0 {name=p9 lab=pbias}
@@ -44,7 +45,7 @@ C {devices/lab_pin.sym} 820 -30 0 0 {name=l17 lab=xc}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l18 lab=ro}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l20 lab=vss}
-T {Mdc, 32 units like Md, mirror the replica current from the 18 units of Mr, so Md keeps 1/9 of the sense current at dc} 840 -20 0 0 0.2 0.2 {}
+T {Mdc, 32 units like Md, mirror the replica current from the 17 units of Mr, so Md keeps 1/17 of the sense current at dc} 840 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 160 0 0 {name=M6[31:0] L=0.5 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 130 0 0 {name=l21 lab=sn}
 C {devices/lab_pin.sym} 780 160 0 0 {name=l22 lab=vbc}
@@ -79,10 +80,4 @@ C {devices/lab_pin.sym} 820 450 0 0 {name=l38 lab=rc}
 C {devices/lab_pin.sym} 780 480 0 0 {name=l39 lab=ro}
 C {devices/lab_pin.sym} 820 510 0 0 {name=l40 lab=vss}
 C {devices/lab_pin.sym} 820 480 0 0 {name=l41 lab=vss}
-T {Mr, 18 units like Md for the half-width replica, drawn among the Mdc units, gates on the top of their cascodes} 840 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 640 0 0 {name=M10[16:0] L=0.5 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 820 610 0 0 {name=l42 lab=ro}
-C {devices/lab_pin.sym} 780 640 0 0 {name=l43 lab=vbc}
-C {devices/lab_pin.sym} 820 670 0 0 {name=l44 lab=rc}
-C {devices/lab_pin.sym} 820 640 0 0 {name=l45 lab=vss}
-T {Mr cascodes like the Mdc cascodes, so rc sits on xc and the ratio holds at every current} 840 620 0 0 0.2 0.2 {}
+T {Mr, 17 units like Md for the half-width replica, drawn among the Mdc units, gates on the top of their cascodes in the cascode bias} 840 460 0 0 0.2 0.2 {}

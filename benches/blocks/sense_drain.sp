@@ -54,8 +54,8 @@ etrk trk_b 0 vin 0 1
 xsense vin g gf vout sx cg sosense rx cr rosense sense_slice
 vsense sosense so 0
 vreplica rosense ro 0
-xffrc vin 0 voutcell g gf sx cg so rx cr nbias pbias trk trk_b sn z vb vbc ffrc
-xinjector vin 0 voutcell sn z ro vb vbc pbias injector
+xffrc vin 0 voutcell g gf sx cg so rx cr ro rc nbias pbias trk trk_b sn z vb vbc ffrc
+xinjector vin 0 voutcell sn z ro rc vb vbc pbias injector
 
 .control
 save v(vin) v(vout) v(sx) v(rx) v(xffrc.r) v(g) v(gf) i(vslices) i(vinjector) i(vsense) i(vreplica) i(vload)

@@ -44,8 +44,8 @@ etrk trk_b 0 vin 0 1
 * the loop is opened between the sense drain and the servo input, where vprobe carries the
 * voltage injection and iprobe the current injection, and neither moves the operating point
 xsense vin g gf vout sx cg so rx cr ro sense_slice
-xffrc vin 0 vout g gf sxservo cg so rxservo cr nbias pbias trk trk_b sn z vb vbc ffrc
-xinjector vin 0 vout sn z ro vb vbc pbias injector
+xffrc vin 0 vout g gf sxservo cg so rxservo cr ro rc nbias pbias trk trk_b sn z vb vbc ffrc
+xinjector vin 0 vout sn z ro rc vb vbc pbias injector
 vprobe sxservo sx dc 0 ac 1
 iprobe 0 sx dc 0 ac 0
 

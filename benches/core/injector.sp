@@ -18,15 +18,34 @@ bvb vb 0 v='vdd < 1.8 ? (temper < 50 ? 0.908 : 0.877) : (vdd > 1.9 ? (temper < 5
 vvbc vbc vb 0
 
 * the sense current of the slice at iload, with a unit ac test current, and the replica's
-* current at half the sense device's width into the diode units
+* current at half the sense device's width into the Mr units
 isense vin snin dc {iload / 16} ac 1
 ireplica vin ro dc {iload / 32}
+
+* the Mr units' cascodes, as the cascode bias cell draws them
+xmr1 ro vbc rc 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmr2 ro vbc rc 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmr3 ro vbc rc 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmr4 ro vbc rc 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmr5 ro vbc rc 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmr6 ro vbc rc 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmr7 ro vbc rc 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmr8 ro vbc rc 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmr9 ro vbc rc 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmr10 ro vbc rc 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmr11 ro vbc rc 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmr12 ro vbc rc 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmr13 ro vbc rc 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmr14 ro vbc rc 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmr15 ro vbc rc 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmr16 ro vbc rc 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmr17 ro vbc rc 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 vload vout 0 dc 1.5
 
 * input and output currents read on vin_ac and vout_ac
 vin_ac snin sn 0
 vout_ac vout voutcell 0
-xinjector vin 0 voutcell sn z ro vb vbc pbias injector
+xinjector vin 0 voutcell sn z ro rc vb vbc pbias injector
 
 .control
 set wr_singlescale

@@ -45,9 +45,9 @@ xpass15 vin g vout pass_slice
 * ripple cancellation, sense current read on vsense
 xsense vin g gf vout sx cg so_sense rx cr ro sense_slice
 vsense so_sense so dc 0
-xffrc vin 0 vout g gf sx cg so rx cr ibias pbias trk trk_b sn z vb vbc ffrc
-xinjector vin 0 vinj sn z ro vb vbc pbias injector
-xwires 0 g gf a fb_divider uv ov sx cg so rx cr ro ibias pbias ncas pcas trk trk_b uv_ok ov_ok 0 core_wires
+xffrc vin 0 vout g gf sx cg so rx cr ro rc ibias pbias trk trk_b sn z vb vbc ffrc
+xinjector vin 0 vinj sn z ro rc vb vbc pbias injector
+xwires 0 g gf a fb_divider uv ov sx cg so rx cr ro rc ibias pbias ncas pcas trk trk_b uv_ok ov_ok 0 core_wires
 
 * load, and the ac holds with their current probes
 iload vout 0 {iload}
