@@ -12,6 +12,7 @@ C {devices/ipin.sym} -600 -200 0 0 {name=p5 lab=z}
 C {devices/iopin.sym} -600 -160 0 0 {name=p6 lab=r}
 C {devices/ipin.sym} -600 -120 0 0 {name=p7 lab=settle}
 C {devices/ipin.sym} -600 -80 0 0 {name=p8 lab=trk_b}
+C {devices/ipin.sym} -600 -40 0 0 {name=p9 lab=cr}
 T {replica drain reference, about 5 Mohm and 6 pF, corner near 5 kHz} 0 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 0 0 0 {name=R1 L=2687.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=vout}
@@ -33,6 +34,10 @@ C {devices/lab_pin.sym} -20 440 0 0 {name=l10 lab=seat_b}
 C {devices/lab_pin.sym} 20 410 0 0 {name=l11 lab=vout}
 C {devices/lab_pin.sym} 20 440 0 0 {name=l12 lab=vin}
 T {re-seat switch, r on vout, no vds while off since r rests at vout} 40 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=C2 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 570 0 0 {name=l65 lab=cr}
+C {devices/lab_pin.sym} 0 630 0 0 {name=l66 lab=vin}
+T {on the replica's cascode gate, to vin like the servo's own, for its margin at light load} 40 580 0 0 0.2 0.2 {}
 T {Md cut-off detector} 800 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M2 L=8 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l13 lab=pd}

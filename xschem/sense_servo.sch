@@ -67,7 +67,7 @@ C {devices/lab_pin.sym} -20 1280 0 0 {name=l56 lab=na}
 C {devices/lab_pin.sym} 20 1310 0 0 {name=l57 lab=vss}
 C {devices/lab_pin.sym} 20 1280 0 0 {name=l58 lab=vss}
 T {matched to M10} 40 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1440 0 0 {name=C2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1440 0 0 {name=C2 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1410 0 0 {name=l59 lab=cg}
 C {devices/lab_pin.sym} 0 1470 0 0 {name=l60 lab=ret}
 T {sets the servo crossover, 50 deg margin at 0.1 mA, returned to vss for the sense drain and to vin for the replica} 40 1420 0 0 0.2 0.2 {}

@@ -32,10 +32,12 @@ xslice15 vin g vout pass_slice
 
 * gate one vsg below vin, with vsg set at dc so that vout sinks iload
 * vsg is clamped to 0.2 to 1.8 V: unclamped, the operating point at ff_hot lost vsg with the drawn sense slice
+* 1 Mohm to ground, as in the sense_drain bench, lets gmin stepping settle vsg; with 1 Gohm the
+* operating point fell back to the pseudo-transient and left vsg on its clamp at 38 mA
 egate g 0 vol='v(vin) - min(max(v(vsg), 0.2), 1.8)'
 gsg 0 vsg cur='iload - i(vload)'
 csg vsg 0 1
-rsg vsg 0 1g
+rsg vsg 0 1meg
 vload vout 0 dc 1.5
 
 vtrk trk 0 0
