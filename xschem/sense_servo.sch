@@ -70,4 +70,4 @@ T {matched to M10} 40 1260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1440 0 0 {name=C2 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1410 0 0 {name=l59 lab=cg}
 C {devices/lab_pin.sym} 0 1470 0 0 {name=l60 lab=ret}
-T {sets the servo crossover, 50 deg margin at 0.1 mA, returned to vss for the sense drain and to vin for the replica} 40 1420 0 0 0.2 0.2 {}
+T {sets the servo crossover for the sense drain ripple at ss_hot, returned to vss for the sense drain and to vin for the replica} 40 1420 0 0 0.2 0.2 {}
