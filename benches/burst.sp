@@ -12,8 +12,8 @@ rload vout 0 150
 .control
 set wr_singlescale
 set wr_vecnames
-save v(en) v(vin) v(vout)
+save v(en) v(vin) v(vout) v(xdut.xcore.xffrc.r)
 tran 2n 8.5u
-wrdata burst.dat v(en) v(vin) v(vout)
+wrdata burst.dat v(en) v(vin) v(vout) v(xdut.xcore.xffrc.r)
 .endc
 .end

@@ -82,8 +82,16 @@ def rejection_after(table, start, delay=3e-6):
 def burst(path):
     table = read_table(path)
     enable = column(table, "v(en)")
-    t_en = crossing(column(table, "time"), enable, 0.5 * np.max(enable))
-    return {"burst_psrr_db": rejection_after(table, t_en)}
+    time = column(table, "time")
+    t_en = crossing(time, enable, 0.5 * np.max(enable))
+
+    # the replica's drain reference must already sit on vout when the window opens
+    window = (time >= t_en + 3e-6) & (time <= t_en + 8e-6)
+    offset = column(table, "v(xdut.xcore.xffrc.r)") - column(table, "v(vout)")
+    return {
+        "burst_psrr_db": rejection_after(table, t_en),
+        "reference_offset_mv": 1e3 * np.max(np.abs(offset[window])),
+    }
 
 
 def step_burst(path):
