@@ -5,7 +5,8 @@ The plan was reviewed before design work, by reading and hand calculation only. 
 names the case that fails, the change made to the plan, and the run that covers it. Rows 13 to 15
 came from a second reading of the plan, rows 16 to 21 from a review of the schematic at five
 corners, rows 23 and 24 from building the behavioural model and the sequencer's flow, and rows 25 to
-30 from a review of the window detectors and of the macro's mode changes. Rows whose cover is marked
+30 from a review of the window detectors and of the macro's mode changes, and rows 31 to 41 from a
+review of the cancellation's state machinery and a second reading of its new DC removal. Rows whose cover is marked
 pending wait for a part that is not built yet, and every such row is also listed in
 ``signoff/pending``.
 
@@ -209,19 +210,20 @@ pending wait for a part that is not built yet, and every such row is also listed
        from 1 to at least 64 us after the edge, because the dc sink kept its 20 mA current while
        the sense current halved, and Md and Mi cut off.
      - serious
-     - f is joined down to z while the gate window's up output acts and for about 1 us after, so
-       the dc sink follows the falling sense current and Md stays on.
+     - First mended by joining f down to z while the gate window's up output acted. The replica DC
+       removal (row 39) replaced the coupling filter and the join, and the dc sink now follows the
+       sense current through the replica's gate, which is gf.
      - ``release_psrr`` and ``release_ramp_psrr`` rows (release_burst bench, 1 us edge and 100 us
        ramp, 3 to 8 us and 50 to 55 us after the release).
    * - 26
      - At 20 mA the ripple of z may reach the coupling window's trip, so that the window fires on
        the ripple itself and moves f.
      - serious as read
-     - Not reproduced at the nominal corners, where the margin is 20 to 95 mV. Over 20 mismatch
-       samples at ss_hot three samples trip under the ripple peak (-17.2 mV at worst), and in
-       those the join closes briefly once a period. No fix yet.
-     - ``coupling_window_margin`` row (window_margin bench, 20 mA); the mismatch spread is in the
-       design failure notes and listed in ``signoff/pending``.
+     - Not reproduced at the nominal corners, where the margin was 20 to 95 mV. Over 20 mismatch
+       samples at ss_hot three samples tripped under the ripple peak (-17.2 mV at worst). The
+       coupling filter and its window were removed with the replica DC removal (row 39), so no
+       window is left to fire.
+     - Row 39.
    * - 27
      - Burst rejection fell by 5 to 9 dB at tt and ff_cold when the window detectors went in, and
        stayed at 15.3 dB at ss_hot. The wake state ended while vb and vbc were still low, so the
@@ -232,7 +234,7 @@ pending wait for a part that is not built yet, and every such row is also listed
        the gate filter bypass are held about 1 us past the wake state. The row rose from 15.3 to
        21.7 dB at ss_hot and is met at the other corners. A keeper that brought ss_hot to 43.5 dB
        held the macro in a limit cycle at the dropout edge and was removed.
-     - ``burst_psrr`` row (burst bench), open at ss_hot and listed in ``signoff/pending``.
+     - ``burst_psrr`` row (burst bench, four ripple phases), met at every corner since row 39.
    * - 28
      - en low for 1 or 20 us after a wake-up, then high: pg rose for 33 to 36 ns with Vout near
        0 V, because the comparators kept their last state while en was low.
@@ -258,3 +260,92 @@ pending wait for a part that is not built yet, and every such row is also listed
      - Rows on the trip points and hysteresis of both edges.
      - ``pg_low_trip``, ``pg_high_trip``, ``pg_low_hysteresis`` and ``pg_high_hysteresis`` rows
        and their mismatch rows (pg_window bench, 20 samples at each corner).
+   * - 31
+     - A 50 mV line step down in 1 us at 10 mA with 20 mVpp at 1 MHz turned the cancellation off.
+       gf followed vin through its capacitor, so the sense current fell about 12 % with its Vsd,
+       under the gate window, and nothing pulled f down. ss_hot read 41.9 dB before the step and
+       19.5 dB 4 to 9 us after it.
+     - serious
+     - The replica DC removal of row 39. The replica's drain reference r follows vin through its
+       capacitor, and when the step cuts Md off the detector re-seats r on vout.
+     - ``line_step_down_psrr`` and ``line_step_up_psrr`` rows (line_step bench, 3 to 8 us and 50
+       to 55 us after each step).
+   * - 32
+     - Each join of f to z ended at a random phase of the ripple and froze up to about 14 uA of
+       ripple into the dc sink. A release at ss_hot with the ripple delayed 0, 0.25, 0.5 and
+       0.75 us read 30.7 to 37.5 dB, a 7 dB spread that one phase does not show.
+     - serious as read
+     - The joins were removed with row 39. The event rows read the worst of four phases.
+     - ``burst_psrr``, ``release_psrr`` and ``release_ramp_psrr`` rows, each at four ripple delays.
+   * - 33
+     - A brown-out (en high, vin to 0.5 V for 20 us) was read as never re-arming the wake state.
+     - serious as read
+     - Not reproduced: at 10 mA, 150 ohm, 20 mVpp, the rejection was 29.9 dB at ss_hot from 4 us
+       after vin returned, with pg correct. None needed.
+     - The run in the design failure notes.
+   * - 34
+     - An en low for 0.5 to 1 us with Vout still inside the window could end the wake state on a
+       stale pg.
+     - moderate as read
+     - Not reproduced: at 5 mA Vout leaves the window within the off time, and a case needs under
+       about 15 uA of load for 0.5 us. None needed.
+     - The run in the design failure notes.
+   * - 35
+     - A 0.1 to 20 mA step from 0.8 to 1.8 us after en lost the cancellation: ss_hot read
+       18.1 dB 3 to 8 us after en and 25.7 dB 20 to 25 us after.
+     - serious
+     - Row 39. The replica carries the new dc through gf and the sink follows it at once.
+     - ``wake_step_psrr`` row (wake_step bench).
+   * - 36
+     - pg rose twice on a light-load wake-up and was high with Vout outside the window: at
+       0.1 mA at ff_hot Vout peaked at 1.667 V and pg was high for 355 ns above 1.575 V.
+     - serious
+     - See the power-good rows of the wake_loads bench.
+     - Rows on wake-up at 0.1, 10 and 20 mA (one pg edge, never high outside the window).
+   * - 37
+     - The DC part of the sense current was removed by a sink on the coupling filter's node f
+       (20 Mohm, 33 pF), while Md kept 1/33 of the sense current, so every event that lowered the
+       sense current faster than f could follow cut Md off for tens of microseconds. Rows 25, 27,
+       31 and 35 share this cause.
+     - serious
+     - The replica DC removal of row 39.
+     - Every event row above, and ``psrr_1mhz_mismatch``.
+   * - 38
+     - A standing bias in Md large enough to ride a 50 mV line step (14 to 18 % of the sense
+       current) is load that the pass array carries, and takes dropout to about 235 mV.
+     - serious
+     - Events are ridden by re-seating r, not by headroom. Md keeps 1/17 of the sense current
+       plus the follower's 3 uA, enough for the ripple peak and the replica's mismatch. Dropout
+       is 181.5 mV at ss_hot (175 mV before), and the quiescent current 178 uA at tt (110 uA
+       before), mostly the follower's 3 uA mirrored sixteen times into Mi.
+     - ``dropout`` and ``quiescent`` rows.
+   * - 39
+     - (The fix of rows 31, 35 and 37.) A replica of the sense device, half its width and
+       interdigitated with it, sits on gf and vin, and a copy of the sense drain servo holds its
+       drain on r, which follows Vout through 5 Mohm below about 5 kHz and vin through 6 pF above
+       it. Its current is mirrored into the dc sink at sn by 17 units against the sink's 32,
+       cascoded like the sink, so the sink takes 32/34 of the sense current's dc at every load,
+       line and temperature and almost none of its ripple.
+     - design
+     - r's resistor is bypassed while the wake state and its 1 us hold are set, and whenever a
+       quarter-size copy of Md on z shows Md under about 2 uA, so that a clip ends within the
+       event.
+     - ``replica_vsd_ripple``, ``replica_servo_phase_margin``, ``replica_ratio`` rows and every
+       event row; the planted fault ``replica_cap_to_ground``.
+   * - 40
+     - A plain copy of the sense servo, with its compensation capacitor on vss, leaves about 3 %
+       of the ripple on the replica's drain, against a 1 % allowance.
+     - serious
+     - The copy's compensation capacitor and a second capacitor on its cascode gate return to
+       vin, so the replica's drain follows vin without the servo's gain.
+     - ``replica_vsd_ripple`` row (sense_drain bench) and ``replica_servo_phase_margin`` at 0.1 and
+       10 mA (servo bench).
+   * - 41
+     - With en low r sits near 0 V, and after en it would follow Vout with a time constant of
+       about 30 us, so the replica would carry more than its share and Md would stay off for
+       tens of microseconds.
+     - serious
+     - r's resistor is bypassed through the wake state and its hold, by a switch with no Vds when
+       off, since r rests at Vout.
+     - ``burst_psrr`` row; the burst bench prints r against Vout in its window
+       (``reference_offset_mv``).

@@ -47,12 +47,12 @@ def test_burst_rejection_of_a_known_ratio(tmp_path):
     enable = np.where(TIME < 0.5e-6, 0.0, 1.8)
     vin = 1.85 + 0.01 * np.sin(2 * np.pi * 1e6 * TIME)
     vout = 1.5 + 0.001 * np.sin(2 * np.pi * 1e6 * TIME + 1.0)
-    reference = vout + np.where(TIME < 4e-6, -0.1, 0.0) + np.where(TIME > 7e-6, 0.004, 0.0)
+    reference = vout + 0.01 * np.sin(2 * np.pi * 1e6 * TIME) + np.where(TIME < 4.5e-6, -0.02, 0.0)
     columns = {"time": TIME, "v(en)": enable, "v(vin)": vin, "v(vout)": vout, "v(xdut.xcore.xffrc.r)": reference}
     figures = wave.burst(write_table(tmp_path / "burst.dat", columns))
     assert figures["burst_psrr_db"] == pytest.approx(20.0, abs=0.05)
-    # the window from 3.5 us holds r 100 mV under vout until 4 us and 4 mV over it from 7 us
-    assert figures["reference_offset_mv"] == pytest.approx(100.0, abs=0.01)
+    # r carries the ripple and sits 20 mV under vout for the first of the window's 5 us
+    assert figures["reference_offset_mv"] == pytest.approx(4.0, abs=0.05)
 
 
 def test_burst_without_the_reference_fails(tmp_path):
