@@ -935,3 +935,78 @@ both DRC decks and LVS against a schematic with the same count. The count and vb
 injector and ffrc schematics, which this change leaves as they are, so the row stays missed at
 tt, ss_hot and ff_hot and is listed in ``signoff/pending``. 17 units put Md near its intended
 share and meet the row at every corner. A higher vb was run only at tt.
+
+The mirror was then cascoded like the dc sink (commit following 32f7421): the Mr units' drains
+sit on rc, under 17 cascode units like the Mdc cascodes in the cascode bias cell, and the units'
+gates on ro, the top of those cascodes. rc then sits on xc, so the ratio is 32/34 whatever the
+current. The injector bench reads 0.46 % at tt and 0.53 % at ss_hot, and 0.16 to 2.26 % over the
+10 samples at tt (``signoff sim signoff/moire_rail_core.toml injector``, extracted).
+
+Cancellation with a replica DC removal
+--------------------------------------
+The coupling filter removed the sense current's dc through a sink on f (20 Mohm, 33 pF), while
+Md kept 1/33 of the sense current. Any event that lowered the sense current faster than f could
+follow cut Md off until f decayed (Design review, findings 33 and 37 of the project's table). A
+line step down, a load step inside the wake state and the burst after en then read, on commit
+0a3f84f with the drawn core extracted (``signoff sim`` of the new benches run in a scratch tree of
+that commit):
+
+===================================  ===========  ===========  ===========  ===========
+figure (dB)                          tt, before   tt, after    ss_hot,      ss_hot,
+                                                               before       after
+===================================  ===========  ===========  ===========  ===========
+line step down, worst window         37.6         37.3         19.5         40.3
+line step up, worst window           36.5         36.9         40.4         42.3
+wake step, 3 to 8 us after en        40.3         43.3         18.7         27.9
+burst, worst of four phases          37.5         37.4         21.7         42.5
+===================================  ===========  ===========  ===========  ===========
+
+The after columns are ``signoff sim`` at each corner of the commit that introduced the servo
+capacitor change, with the drawn core extracted, except the ss_hot line step and wake step, which
+are schematic runs of the first cut. The ss_hot wake step is set by the steady rejection at 20 mA
+there (25.8 dB at 1 MHz in the psrr bench, schematic), not by the event.
+
+The dc is now removed by a replica of the sense device, half its width and interdigitated with it
+in the sense slice, on gf and vin. A copy of the sense drain servo holds the replica's drain on r,
+a node that follows Vout through 5 Mohm below about 5 kHz and vin through 6.25 pF above it, so the
+replica carries the sense current's dc at every load, line and temperature and almost none of its
+1 MHz ripple. Its current goes into 17 units like Md, cascoded like the dc sink, whose gate drives
+the 32 dc sink units. The sink then takes 32/34 of the sense current, and Md keeps the rest plus
+the follower's 3 uA. r's resistor is bypassed while the wake state and its 1 us hold are set, and
+whenever a quarter-size copy of Md shows it under about 2 uA, which re-seats r on Vout within the
+event. The coupling filter, its window, the release join, the z-to-sn join and the holds of the
+joins were removed, and the cancellation is now seven hand-edited leaves of 9 to 32 devices
+(gate_filter, wake_hold, gate_window, sense_servo twice, cascode_bias, vb_precharge and dc_removal)
+under the SPICE cell ffrc.
+
+Three sizing steps were needed on the way, each run at the corners named (``signoff sim``):
+
+1. The first cut had 18 diode units, not cascoded, for Md at 1/9 of the sense current. At 20 mA
+   and ss_hot the operating point put Md at 164 uA, with z at 0.94 V against vb at 0.877 V, so Md
+   and Mi ran in triode and the psrr bench read 17.1 dB at 1 MHz (schematic). The diode units
+   also sat 0.3 V above the dc sink units' drains, which shifted the ratio by 6 %. Cascoding the
+   units like the sink took the ratio error away, and 17 units (Md at 1/17) read 25.8 dB there.
+   Over 20 mismatch samples at ss_hot and 20 mA the share of the sense current left to Md spread
+   by about 1 % (sigma) around its mean (18-unit run), against a ripple peak of about 3 % at 20 mVpp.
+2. The second servo loaded pbias, and the sense drain ripple at ss_hot read 1.01 % against 1 %
+   (0.98 % on commit 0a3f84f). The servo capacitor went from 7 to 6 um square (0.91 %). That left
+   the replica's servo at 50.5 degrees at 0.1 mA and ss_cold, so its cascode gate got a second
+   capacitor of 6 um square to vin, for 57.3 degrees. The sense servo reads 46.2 degrees at
+   0.1 mA and ss_cold, where no row judges it, and 67.6 degrees or more at 10 mA.
+3. A release of the bypass at a random phase of the ripple freezes r up to the ripple's amplitude
+   off Vout, since r follows vin through its capacitor. The burst bench reads r 5.7 to 6.4 mV
+   above Vout at ff_hot 3 to 8 us after en, decaying with the filter's 32 us. A current-starved
+   pull-up with 2 pF on the switch gate, releasing r over about a microsecond, took that to under
+   0.6 mV, but the switch was then still partly on in the window at ss_hot, where the burst read
+   22.2 dB against 42.5 dB. It was not kept, and the burst rows, read at four phases, judge the
+   fast release.
+
+The cost of the change, against commit 0a3f84f (extracted, ``signoff sim``): dropout at ss_hot
+181.5 mV against 175 mV, since Mi's standing current is sixteen times Md's larger share; the
+quiescent current 178 uA against 110 uA at tt, mostly the follower's 3 uA mirrored sixteen times
+into Mi at no load, and 12 uA for the second servo. The undershoot at ss_hot fell from 142 to
+110 mV.
+
+The servo bench's operating point had fallen back to the pseudo-transient with vsg on its clamp
+and 38 mA in the slices, so its figures did not depend on the load. Its integrator now has
+1 Mohm to ground, as the sense drain bench's has.

@@ -21,7 +21,7 @@ set nf [expr {2 * [llength $units] + 2}]
 device array sky130::sky130_fd_pr__nfet_01v8_lvt w 8 l 1 nf $nf guard 1 viagl 100 viagr 100
 device cascodes sky130::sky130_fd_pr__nfet_01v8_lvt w 8 l 0.5 nf 39 guard 1 viagl 100 viagr 100
 device outputs sky130::sky130_fd_pr__nfet_01v8_lvt w 8 l 0.5 nf 24 guard 1 viagl 100 viagr 100
-device follower sky130::sky130_fd_pr__pfet_01v8 w 2.4 l 2 nf 1 guard 1 viagl 100 viagr 100
+device follower sky130::sky130_fd_pr__pfet_01v8 w 2.4 l 6 nf 1 guard 1 viagl 100 viagr 100
 device lead sky130::sky130_fd_pr__cap_mim_m3_1 w 38 l 38 wmax 38 lmax 38
 device damper sky130::sky130_fd_pr__res_high_po_0p35 l 8
 

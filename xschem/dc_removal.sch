@@ -57,12 +57,12 @@ C {devices/lab_pin.sym} 780 320 0 0 {name=l22 lab=pd}
 C {devices/lab_pin.sym} 820 290 0 0 {name=l23 lab=vin}
 C {devices/lab_pin.sym} 820 320 0 0 {name=l24 lab=vin}
 T {reference, one unit of pd} 840 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 480 0 0 {name=M5 L=1 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 480 0 0 {name=M5 L=1 W=16 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 450 0 0 {name=l25 lab=cut}
 C {devices/lab_pin.sym} 780 480 0 0 {name=l26 lab=z}
 C {devices/lab_pin.sym} 820 510 0 0 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 820 480 0 0 {name=l28 lab=vss}
-T {a quarter of Md on z, cut rises once Md carries under about 2 uA, which the follower bias alone exceeds} 840 460 0 0 0.2 0.2 {}
+T {a copy of Md on z, cut rises once Md carries under about 0.5 uA, which the follower bias alone exceeds} 840 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 640 0 0 {name=M6 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 670 0 0 {name=l29 lab=cut}
 C {devices/lab_pin.sym} 780 640 0 0 {name=l30 lab=trk_b}

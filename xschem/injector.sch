@@ -15,12 +15,12 @@ C {devices/ipin.sym} -400 40 0 0 {name=p7 lab=vb}
 C {devices/ipin.sym} -400 80 0 0 {name=p8 lab=vbc}
 C {devices/ipin.sym} -400 120 0 0 {name=p9 lab=pbias}
 T {current follower} 0 -140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=2 W=2.4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=6 W=2.4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l1 lab=z}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=pbias}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 lab=vin}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vin}
-T {follower bias, 3 uA from pbias} 40 -20 0 0 0.2 0.2 {}
+T {follower bias, about 1 uA from pbias, since Md carries it and Mi sixteen times it into vout at every load} 40 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 160 0 0 {name=M2 L=0.5 W=40 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 130 0 0 {name=l5 lab=z}
 C {devices/lab_pin.sym} -20 160 0 0 {name=l6 lab=vb}
