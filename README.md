@@ -17,8 +17,8 @@ target is 24 dB of rejection at 1 MHz at every corner after extraction, and wake
    gate_driver  ▲ (NMOS CS,     │ vout        │ drain held     │
    cascoded)    │ I_pass / 24)  │             │ at vout        │
  vref ─► error_amp ─a───────────┘             ▼                │
- fb ───►  (Cc, Rz from vout)        ffrc: RC filter g → gf (C to vin),
- divider (vout → uv, fb, ov)        AC coupling, injector x16 ──► vout
+ fb ───►  (Cc, Rz from vout)        ffrc: RC filter g → gf (C to vin), replica
+ divider (vout → uv, fb, ov)        dc removal, injector x16 ──► vout
  pg_comparator x2 (uv, ov vs vref) ─► enable ─► pg, trk (filter bypass, boost)
  sequencer (clk, tm, pg) ─► en, timeout, scan_out
 ```
@@ -29,9 +29,16 @@ target is 24 dB of rejection at 1 MHz at every corner after extraction, and wake
 | error_amp | xschem | folded cascode, nfet_01v8_lvt pair, Cc and Rz into the diode-side cascode source, boost while pg is low |
 | gate_driver | xschem, drawn | cascoded NMOS common-source stage into the diode PMOS of the pass mirror |
 | pass_slice | xschem | one sixteenth of the pass array, pfet_01v8 W/L 320 |
-| sense_slice | xschem, drawn | sense PMOS interdigitated with one pass slice, drain cascode in its own well |
-| ffrc | xschem | gate filter, filter bypass, tracking windows, release join, wake-up precharge, sense-drain servo, AC coupling |
-| injector | xschem, drawn | Md, 16 Mi and 32 dc sink units in a common-centroid row, their cascodes, the follower and its lead network |
+| sense_slice | xschem, drawn | sense PMOS and its half-width replica interdigitated with one pass slice, each drain cascode in its own well |
+| gate_filter | xschem | gate filter from g to gf, 13 Mohm and 10 pF to vin, and its bypass |
+| wake_hold | xschem | settle, the wake state held about 1 us longer |
+| gate_window | xschem | window that pulls gf onto g when they part by 30 to 50 mV |
+| sense_servo | xschem | regulated-cascode servo of a sense drain, used for the sense device and for the replica |
+| cascode_bias | xschem | vb and vbc, the second sense cascode, and the cascodes of the replica mirror |
+| vb_precharge | xschem | units that bring vb up within the wake state |
+| dc_removal | xschem | the replica's drain reference r (5 Mohm to Vout, 6 pF to vin), Md's cut-off detector and r's re-seat switch |
+| ffrc | SPICE | the cancellation around the drawn cells, instancing the seven leaves above |
+| injector | xschem, drawn | Md, 16 Mi, 32 dc sink and 17 replica mirror units in a common-centroid row, their cascodes, the follower and its lead network |
 | pg_comparator | xschem | comparator with one-sided hysteresis, its output held low while en is low, two instances |
 | enable | xschem | en buffer on vin, off-state pull-ups and pull-downs, pg gate, tracking signal |
 | divider | xschem | res_high_po string, 300 kohm, taps at 0.525, 0.5 and 0.475 of Vout |
@@ -56,9 +63,10 @@ target is 24 dB of rejection at 1 MHz at every corner after extraction, and wake
 | mode | what the macro does | pg |
 |---|---|---|
 | en low | pass gate and filtered gate held at vin, amplifier output and bias mirrors at ground, leakage only | low, and each comparator's output is held out of window |
-| wake-up, from en rising to the first settled pg | filter bypassed, amplifier boosted, cascode bias and injector gate precharged | rises once Vout is inside the window and each comparator has judged it |
+| wake-up, from en rising to the first settled pg | filter bypassed, amplifier boosted, cascode bias precharged, replica reference r held on Vout | rises once Vout is inside the window and each comparator has judged it |
 | regulation | loop holds Vout at twice vref, the cancellation removes the pass array's supply ripple | high while Vout is inside the window |
-| load step, 0.1 to 20 mA and back in 1 us | the windows carry the cancellation's operating point to the new load | stays high |
+| load step, 0.1 to 20 mA and back in 1 us | the gate window carries gf to g, and the replica carries the dc of the sense current to the new load | stays high |
+| line step, 50 mV in 1 us | the replica follows a rise at once, and a fall that cuts Md off re-seats r on Vout | stays high |
 | en dropped and raised again | as en low, then a new wake-up | never high while Vout is outside the window |
 
 pg falls when Vout falls through about 1.430 V or rises through about 1.577 V, and returns about
