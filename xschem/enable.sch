@@ -64,26 +64,26 @@ C {devices/lab_pin.sym} 280 300 0 0 {name=l34 lab=en_b}
 C {devices/lab_pin.sym} 320 270 0 0 {name=l35 lab=nbias}
 C {devices/lab_pin.sym} 320 300 0 0 {name=l36 lab=vss}
 T {nmos mirrors off, ibias sinks here} 350 320 0 0 0.2 0.2 {}
-T {pg = en and uv_ok and ov_ok} 0 460 0 0 0.3 0.3 {}
+T {window = en and uv_ok and ov_ok} 0 460 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=M10 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 530 0 0 {name=l37 lab=pg_b}
+C {devices/lab_pin.sym} 20 530 0 0 {name=l37 lab=win_b}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l38 lab=en_v}
 C {devices/lab_pin.sym} 20 470 0 0 {name=l39 lab=vin}
 C {devices/lab_pin.sym} 20 500 0 0 {name=l40 lab=vin}
 C {sky130_fd_pr/pfet_01v8.sym} 300 500 0 0 {name=M11 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 530 0 0 {name=l41 lab=pg_b}
+C {devices/lab_pin.sym} 320 530 0 0 {name=l41 lab=win_b}
 C {devices/lab_pin.sym} 280 500 0 0 {name=l42 lab=uv_ok}
 C {devices/lab_pin.sym} 320 470 0 0 {name=l43 lab=vin}
 C {devices/lab_pin.sym} 320 500 0 0 {name=l44 lab=vin}
 C {sky130_fd_pr/pfet_01v8.sym} 600 500 0 0 {name=M12 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 530 0 0 {name=l45 lab=pg_b}
+C {devices/lab_pin.sym} 620 530 0 0 {name=l45 lab=win_b}
 C {devices/lab_pin.sym} 580 500 0 0 {name=l46 lab=ov_ok}
 C {devices/lab_pin.sym} 620 470 0 0 {name=l47 lab=vin}
 C {devices/lab_pin.sym} 620 500 0 0 {name=l48 lab=vin}
 C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=M13 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 670 0 0 {name=l49 lab=n1}
 C {devices/lab_pin.sym} -20 640 0 0 {name=l50 lab=en_v}
-C {devices/lab_pin.sym} 20 610 0 0 {name=l51 lab=pg_b}
+C {devices/lab_pin.sym} 20 610 0 0 {name=l51 lab=win_b}
 C {devices/lab_pin.sym} 20 640 0 0 {name=l52 lab=vss}
 T {three in series, 1.5x width} 50 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 740 0 0 {name=M14 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -96,17 +96,66 @@ C {devices/lab_pin.sym} 20 870 0 0 {name=l57 lab=vss}
 C {devices/lab_pin.sym} -20 840 0 0 {name=l58 lab=ov_ok}
 C {devices/lab_pin.sym} 20 810 0 0 {name=l59 lab=n2}
 C {devices/lab_pin.sym} 20 840 0 0 {name=l60 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 300 640 0 0 {name=M16 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 670 0 0 {name=l61 lab=pg}
-C {devices/lab_pin.sym} 280 640 0 0 {name=l62 lab=pg_b}
+T {pg = window and ready, driven on vin} 300 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 640 0 0 {name=M16 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 670 0 0 {name=l61 lab=n6}
+C {devices/lab_pin.sym} 280 640 0 0 {name=l62 lab=ready_b}
 C {devices/lab_pin.sym} 320 610 0 0 {name=l63 lab=vin}
 C {devices/lab_pin.sym} 320 640 0 0 {name=l64 lab=vin}
-T {pg driver on vin} 350 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 760 0 0 {name=M17 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 790 0 0 {name=l65 lab=vss}
-C {devices/lab_pin.sym} 280 760 0 0 {name=l66 lab=pg_b}
-C {devices/lab_pin.sym} 320 730 0 0 {name=l67 lab=pg}
-C {devices/lab_pin.sym} 320 760 0 0 {name=l68 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 450 740 0 0 {name=M29 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 470 770 0 0 {name=l115 lab=pg}
+C {devices/lab_pin.sym} 430 740 0 0 {name=l116 lab=win_b}
+C {devices/lab_pin.sym} 470 710 0 0 {name=l117 lab=n6}
+C {devices/lab_pin.sym} 470 740 0 0 {name=l118 lab=vin}
+C {sky130_fd_pr/nfet_01v8.sym} 300 860 0 0 {name=M17 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 890 0 0 {name=l65 lab=vss}
+C {devices/lab_pin.sym} 280 860 0 0 {name=l66 lab=win_b}
+C {devices/lab_pin.sym} 320 830 0 0 {name=l67 lab=pg}
+C {devices/lab_pin.sym} 320 860 0 0 {name=l68 lab=vss}
+T {falls straight from the window, with no delay} 350 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 860 0 0 {name=M30 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 890 0 0 {name=l119 lab=vss}
+C {devices/lab_pin.sym} 580 860 0 0 {name=l120 lab=ready_b}
+C {devices/lab_pin.sym} 620 830 0 0 {name=l121 lab=pg}
+C {devices/lab_pin.sym} 620 860 0 0 {name=l122 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 900 640 0 0 {name=M31 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 670 0 0 {name=l123 lab=pg_b}
+C {devices/lab_pin.sym} 880 640 0 0 {name=l124 lab=pg}
+C {devices/lab_pin.sym} 920 610 0 0 {name=l125 lab=vin}
+C {devices/lab_pin.sym} 920 640 0 0 {name=l126 lab=vin}
+C {sky130_fd_pr/nfet_01v8.sym} 900 760 0 0 {name=M32 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 790 0 0 {name=l127 lab=vss}
+C {devices/lab_pin.sym} 880 760 0 0 {name=l128 lab=pg}
+C {devices/lab_pin.sym} 920 730 0 0 {name=l129 lab=pg_b}
+C {devices/lab_pin.sym} 920 760 0 0 {name=l130 lab=vss}
+T {pg_b for the release delay} 950 660 0 0 0.2 0.2 {}
+T {window qualifier} 1200 460 0 0 0.3 0.3 {}
+T {the light-load wake-up rings through the window for a few hundred ns, faster than the comparators follow, so ready rises only once the window has held that long} 1200 430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 500 0 0 {name=M33 L=4 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 530 0 0 {name=l131 lab=qual}
+C {devices/lab_pin.sym} 1180 500 0 0 {name=l132 lab=pbias}
+C {devices/lab_pin.sym} 1220 470 0 0 {name=l133 lab=vin}
+C {devices/lab_pin.sym} 1220 500 0 0 {name=l134 lab=vin}
+T {about 0.3 uA} 1250 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 640 0 0 {name=M34 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 670 0 0 {name=l135 lab=vss}
+C {devices/lab_pin.sym} 1480 640 0 0 {name=l136 lab=win_b}
+C {devices/lab_pin.sym} 1520 610 0 0 {name=l137 lab=qual}
+C {devices/lab_pin.sym} 1520 640 0 0 {name=l138 lab=vss}
+T {clears qual whenever the window is lost} 1550 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 640 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 610 0 0 {name=l139 lab=qual}
+C {devices/lab_pin.sym} 1800 670 0 0 {name=l140 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 800 0 0 {name=M35 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 830 0 0 {name=l141 lab=ready_b}
+C {devices/lab_pin.sym} 1180 800 0 0 {name=l142 lab=qual}
+C {devices/lab_pin.sym} 1220 770 0 0 {name=l143 lab=vin}
+C {devices/lab_pin.sym} 1220 800 0 0 {name=l144 lab=vin}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 800 0 0 {name=M36 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 830 0 0 {name=l145 lab=vss}
+C {devices/lab_pin.sym} 1480 800 0 0 {name=l146 lab=qual}
+C {devices/lab_pin.sym} 1520 770 0 0 {name=l147 lab=ready_b}
+C {devices/lab_pin.sym} 1520 800 0 0 {name=l148 lab=vss}
 T {wake state on trk: set while en is low, ended by the first pg that lasts about 0.3 us, held through later pg drops} 0 960 0 0 0.3 0.3 {}
 T {trk drives the filter bypass and the amplifier boost, and holds gf on g, and so on vin, while the macro is off} 0 930 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=M18 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
