@@ -46,6 +46,11 @@ C {devices/lab_pin.sym} -20 100 0 0 {name=l18 lab=en_v}
 C {devices/lab_pin.sym} 20 70 0 0 {name=l19 lab=vin}
 C {devices/lab_pin.sym} 20 100 0 0 {name=l20 lab=vin}
 T {holds the pass gate at vin, the diode alone stops a threshold short} 50 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 300 100 0 0 {name=R1 L=26 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 70 0 0 {name=l149 lab=vin}
+C {devices/lab_pin.sym} 300 130 0 0 {name=l150 lab=g}
+C {devices/lab_pin.sym} 280 100 0 0 {name=l151 lab=vss}
+T {about 25 kohm beside the diode; at light load the diode runs in weak inversion and alone returned g so slowly that vout rang through the pg window after a wake-up} 330 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 100 0 0 {name=M7 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 130 0 0 {name=l25 lab=pbias}
 C {devices/lab_pin.sym} 580 100 0 0 {name=l26 lab=en_v}
