@@ -148,7 +148,8 @@ C {devices/lab_pin.sym} 1480 640 0 0 {name=l136 lab=win_b}
 C {devices/lab_pin.sym} 1520 610 0 0 {name=l137 lab=qual}
 C {devices/lab_pin.sym} 1520 640 0 0 {name=l138 lab=vss}
 T {clears qual whenever the window is lost} 1550 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 640 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 640 0 0 {name=C2 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+T {about 0.3 pF; at 10 x 10 um ready rose only 53 ns after the last ring outside the window at ff and 125 C, 0.1 mA} 1830 640 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1800 610 0 0 {name=l139 lab=qual}
 C {devices/lab_pin.sym} 1800 670 0 0 {name=l140 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 800 0 0 {name=M35 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
