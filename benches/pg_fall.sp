@@ -14,7 +14,7 @@ rload vout 0 150
 set wr_singlescale
 set wr_vecnames
 save v(vin) v(vout) v(pg)
-tran 2n $&stop 0 5n
+tran 1n $&stop 0 1n
 wrdata pg_fall.dat v(vin) v(vout) v(pg)
 .endc
 .end

@@ -112,7 +112,7 @@ C {devices/lab_pin.sym} 470 770 0 0 {name=l115 lab=pg}
 C {devices/lab_pin.sym} 430 740 0 0 {name=l116 lab=win_b}
 C {devices/lab_pin.sym} 470 710 0 0 {name=l117 lab=n6}
 C {devices/lab_pin.sym} 470 740 0 0 {name=l118 lab=vin}
-C {sky130_fd_pr/nfet_01v8.sym} 300 860 0 0 {name=M17 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 860 0 0 {name=M17 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 890 0 0 {name=l65 lab=vss}
 C {devices/lab_pin.sym} 280 860 0 0 {name=l66 lab=win_b}
 C {devices/lab_pin.sym} 320 830 0 0 {name=l67 lab=pg}
@@ -123,12 +123,12 @@ C {devices/lab_pin.sym} 620 890 0 0 {name=l119 lab=vss}
 C {devices/lab_pin.sym} 580 860 0 0 {name=l120 lab=ready_b}
 C {devices/lab_pin.sym} 620 830 0 0 {name=l121 lab=pg}
 C {devices/lab_pin.sym} 620 860 0 0 {name=l122 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 900 640 0 0 {name=M31 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 640 0 0 {name=M31 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 670 0 0 {name=l123 lab=pg_b}
 C {devices/lab_pin.sym} 880 640 0 0 {name=l124 lab=pg}
 C {devices/lab_pin.sym} 920 610 0 0 {name=l125 lab=vin}
 C {devices/lab_pin.sym} 920 640 0 0 {name=l126 lab=vin}
-C {sky130_fd_pr/nfet_01v8.sym} 900 760 0 0 {name=M32 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 760 0 0 {name=M32 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 790 0 0 {name=l127 lab=vss}
 C {devices/lab_pin.sym} 880 760 0 0 {name=l128 lab=pg}
 C {devices/lab_pin.sym} 920 730 0 0 {name=l129 lab=pg_b}
@@ -142,7 +142,7 @@ C {devices/lab_pin.sym} 1180 500 0 0 {name=l132 lab=pbias}
 C {devices/lab_pin.sym} 1220 470 0 0 {name=l133 lab=vin}
 C {devices/lab_pin.sym} 1220 500 0 0 {name=l134 lab=vin}
 T {about 0.3 uA} 1250 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 640 0 0 {name=M34 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 640 0 0 {name=M34 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 670 0 0 {name=l135 lab=vss}
 C {devices/lab_pin.sym} 1480 640 0 0 {name=l136 lab=win_b}
 C {devices/lab_pin.sym} 1520 610 0 0 {name=l137 lab=qual}
