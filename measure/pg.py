@@ -25,11 +25,21 @@ def wake_loads(path):
     pg_high = power_good > 0.5 * supply
     if np.any(pg_high[time <= t_en]):
         raise MeasureError("pg is high before en rises")
-    return {
+    figures = {
         "pg_rising_edges": rising_edges(time, power_good - 0.5 * supply, 0.0, t_en),
         "pg_outside_ns": time_outside_window(time, vout, pg_high) * 1e9,
         "vout_peak_v": float(np.max(vout[time > t_en])),
     }
+
+    # lead of the first pg rise over the last time vout was outside the window before it
+    if figures["pg_rising_edges"] > 0:
+        t_pg = crossing(time, power_good - 0.5 * supply, 0.0, after=t_en)
+        outside = (vout < 1.425) | (vout > 1.575)
+        before = np.nonzero(outside & (time < t_pg))[0]
+        if before.size == 0:
+            raise MeasureError("vout was never outside the window before pg rose")
+        figures["pg_margin_ns"] = (t_pg - time[before[-1]]) * 1e9
+    return figures
 
 
 def pg_fall_delay(path):

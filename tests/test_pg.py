@@ -109,3 +109,17 @@ def test_pg_that_never_rose_fails(tmp_path):
 def test_usage_error_fails():
     with pytest.raises(MeasureError):
         pg.main(["pg", "no_such_figure", "file.dat"])
+
+
+def test_margin_counts_from_the_last_ring_outside(tmp_path):
+    # vout rings out of the window until 1.4 us, pg rises at 2 us
+    vout = np.where(TIME < 0.5e-6, 0.0, 1.5)
+    vout = np.where((TIME >= 1.3e-6) & (TIME < 1.4e-6), 1.41, vout)
+    figures = pg.wake_loads(wake_table(tmp_path, vout))
+    assert figures["pg_margin_ns"] == pytest.approx(600, abs=2)
+
+
+def test_no_margin_without_a_pg_rise(tmp_path):
+    figures = pg.wake_loads(wake_table(tmp_path, power_good=np.zeros_like(TIME)))
+    assert figures["pg_rising_edges"] == 0
+    assert "pg_margin_ns" not in figures
