@@ -891,3 +891,96 @@ was not run. The concern of Design review, finding 14, therefore stands for part
 spread at ss_hot and 20 mA. A mean trip near 150 mV at ss_hot would clear three sigma of the
 present spread, as would a smaller spread of the window's tail and reference units. Neither was
 tried.
+
+Power-good on a light-load wake-up
+----------------------------------
+On a wake-up into 15 kohm (0.1 mA) pg rose twice and was high while Vout was outside the window
+(design review, finding 32). The wake_loads bench wakes the macro from en into 15 kohm, 150 ohm
+and 75 ohm and reads the rising edges of pg after en, the time pg is high while Vout is outside
+1.425 to 1.575 V, and the peak of Vout. On commit b7990e0, whose cells are those of commit
+0a3f84f (``signoff sim signoff/moire_rail.toml wake_loads --corner CORNER --at
+rload=15k,150,75``, schematic with the drawn core extracted):
+
+=========  =============================  =============================  =============================
+corner     15 kohm                        150 ohm                        75 ohm
+=========  =============================  =============================  =============================
+tt         1 edge, 37.6 ns, 1.609 V       1 edge, 0 ns, 1.563 V          1 edge, 0 ns, 1.553 V
+ff_cold    1 edge, 19.3 ns, 1.618 V       1 edge, 0 ns, 1.584 V          1 edge, 0 ns, 1.580 V
+ff_hot     2 edges, 351.8 ns, 1.671 V     1 edge, 0 ns, 1.559 V          1 edge, 0 ns, 1.554 V
+=========  =============================  =============================  =============================
+
+At ff_hot Vout rose from 0.53 to 1.55 V in 80 ns, peaked at 1.671 V and then rang about 1.5 V
+with a period near 0.6 us, down to 1.422 V and up to 1.604 V. After each overshoot the driver
+turns off, and the pass gate returns towards vin only through the diode of the pass mirror,
+which at 0.1 mA runs in weak inversion, so g took about 0.4 us to rise by 0.1 V while the pass
+array kept sourcing. The comparators need 140 to 240 ns to follow an edge, so they followed the
+first overshoot only. pg, which followed them at once, rose at 0.52 us with Vout already above
+the window, fell at 0.66 us, rose again at 1.00 us and stayed high through the dip and the second
+peak, which neither comparator saw.
+
+Two changes in the enable cell fix it. pg is now the NOR of the comparators' window (win_b) and
+ready_b. ready rises once a 0.3 uA copy from pbias has charged 0.3 pF (qual) past an inverter
+threshold, and win_b clears qual at once whenever either comparator leaves the window or en is
+low, so pg rises only after both comparators have read the window for a while (0.34 to 0.67 us
+over the corners at 150 ohm, commit 6919d2f), and still falls through one gate from the
+comparators. A 25 kohm res_high_po from vin to g, beside
+the diode, gives the pass gate a conductance that does not vanish at light load, and the ring
+after the first overshoot now dies within about one period.
+
+The qualifier alone, with 0.2 pF (commit e072271), read one edge but 138 ns outside at ff_hot and
+15 kohm. pg rose at 1.33 us, and the end of the wake state 0.3 us later, where the amplifier's
+boost is removed, kicked the still-ringing Vout to 1.584 V. With the resistor added (commit
+54ef927) both rows were met at every corner, but at ff_hot and 15 kohm ready rose only 53 ns
+after Vout was last outside the window, at a dip to 1.411 V that the comparators did not see.
+The capacitor was raised to 12 x 12 um (commit 33ebea0). On commit 6919d2f, with the same cells
+as commit c30d73e (same command, all five corners), every case reads one edge and 0 ns:
+
+=========  ==================  ==================  ==================  ======================
+corner     peak, 15 kohm       peak, 150 ohm       peak, 75 ohm        pg margin, 15 kohm
+=========  ==================  ==================  ==================  ======================
+tt         1.600 V             1.563 V             1.553 V             491 ns
+ss_cold    1.593 V             1.573 V             1.548 V             517 ns
+ss_hot     1.585 V             1.538 V             1.529 V             719 ns
+ff_cold    1.616 V             1.585 V             1.579 V             354 ns
+ff_hot     1.666 V             1.560 V             1.554 V             194 ns
+=========  ==================  ==================  ==================  ======================
+
+The margin (``pg_margin_ns``) is the time from the last sample of Vout outside the window to the
+rise of pg. It is smallest at 15 kohm at every corner, and at 150 and 75 ohm it is 388 to 908 ns.
+After pg rises, Vout stays within 1.450 to 1.547 V in every case.
+
+The first peak is not bounded by these changes (1.666 V at ff_hot, 15 kohm). It is set at en,
+where the saturated amplifier raises node a to 0.7 V within 40 ns, before the path through Cc
+takes hold, and the pass gate falls to 1.3 V. pg stays low through it. Bounding it, for example
+by a soft start of the amplifier's reference, was not tried.
+
+The wake state still ends on a pg that lasts 0.3 us, so it now ends later, and with it the step
+of about 24 mV at 10 mA that the removal of the boost gives Vout (ss_hot). The resistor draws
+(vin - g)/25 kohm through the driver. The other rows that these cells touch, before (commit
+b7990e0) and after (commit c30d73e), ``signoff sim`` of each bench at the corners named:
+
+==============================================  ======================  ======================
+figure                                          before                  after
+==============================================  ======================  ======================
+wake-up at 10 mA, tt, ss_cold, ss_hot           0.99, 1.11, 1.24 us     1.46, 1.58, 1.92 us
+wake-up at 10 mA, ff_cold, ff_hot               0.79, 0.92 us           1.14, 1.40 us
+quiescent current, tt                           109.9 uA                142.6 uA
+undershoot and overshoot, tt                    86.1, 76.0 mV           47.5, 55.1 mV
+undershoot and overshoot, ss_hot                142.0, 107.8 mV         77.4, 81.0 mV
+phase margin, tt, 0.1, 1 and 20 mA              55.6, 61.1, 63.5 deg    60.4, 61.7, 63.5 deg
+phase margin, ff_cold, 0.1, 1 and 20 mA         51.6, 56.4, 60.2 deg    55.4, 57.1, 60.2 deg
+driver-input margin, tt, 0.1, 1 and 20 mA       55.5, 37.7, 40.5 deg    35.3, 34.5, 40.8 deg
+driver-input margin, ff_cold, 0.1, 1 and 20 mA  62.8, 42.6, 22.2 deg    46.7, 39.4, 22.3 deg
+pg delay on a falling Vout, tt, ss_hot, ff_hot  127.2, 206.8, 155.3 ns  127.8, 206.4, 156.3 ns
+==============================================  ======================  ======================
+
+The driver-input margin (the open phase_margin_inner row) keeps its worst figure, but at 0.1 mA
+it now misses 50 degrees at tt and ff_cold, where it met it before. After the change it is under
+50 degrees in 13 of the 15 corner and load cases (stability bench, commit c30d73e). A 50 kohm
+resistor (scratch copy of commit 6919d2f) read 40.2 degrees at tt and 0.1 mA, and let pg stay
+high for 12.2 ns outside the window at ff_hot and 15 kohm, so 25 kohm was kept. The pg delay
+moves by at most 1 ns at every corner (pg_fall bench at a 1 ns step), which is the earlier
+crossing of 1.425 V that the slightly larger dropout gives, so pg falls as fast as before. The
+rows pg_restart, rewake, pg_in_step, count and function hold at every corner (commit c30d73e),
+and the pg_window rows were not run again, since their bench holds only the divider and the
+comparators, which did not change.
