@@ -922,7 +922,8 @@ Two changes in the enable cell fix it. pg is now the NOR of the comparators' win
 ready_b. ready rises once a 0.3 uA copy from pbias has charged 0.3 pF (qual) past an inverter
 threshold, and win_b clears qual at once whenever either comparator leaves the window or en is
 low, so pg rises only after both comparators have read the window for a while (0.34 to 0.67 us
-over the corners at 150 ohm, commit 6919d2f), and still falls through one gate from the
+over the corners at 150 ohm, read in scratch copies of the wake_loads decks of commit 6919d2f
+with the comparator outputs saved), and still falls through one gate from the
 comparators. A 25 kohm res_high_po from vin to g, beside
 the diode, gives the pass gate a conductance that does not vanish at light load, and the ring
 after the first overshoot now dies within about one period.
@@ -947,7 +948,7 @@ ff_hot     1.666 V             1.560 V             1.554 V             194 ns
 
 The margin (``pg_margin_ns``) is the time from the last sample of Vout outside the window to the
 rise of pg. It is smallest at 15 kohm at every corner, and at 150 and 75 ohm it is 388 to 908 ns.
-After pg rises, Vout stays within 1.450 to 1.547 V in every case.
+After pg rises, Vout stays within 1.450 to 1.547 V in every case (read from the same runs' tables).
 
 The first peak is not bounded by these changes (1.666 V at ff_hot, 15 kohm). It is set at en,
 where the saturated amplifier raises node a to 0.7 V within 40 ns, before the path through Cc
