@@ -14,8 +14,8 @@ rload vout 0 150
 .control
 set wr_singlescale
 set wr_vecnames
-save v(en) v(vin) v(vout) v(pg)
+save v(en) v(vin) v(vout) v(pg) v(xdut.xcore.uv_ok) v(xdut.xcore.ov_ok)
 tran 2n $&stop 0 10n
-wrdata en_restart.dat v(en) v(vin) v(vout) v(pg)
+wrdata en_restart.dat v(en) v(vin) v(vout) v(pg) v(xdut.xcore.uv_ok) v(xdut.xcore.ov_ok)
 .endc
 .end

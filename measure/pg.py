@@ -2,6 +2,7 @@
 
 import numpy as np
 
+from measure import wave
 from measure.common import MeasureError, run, run_path
 from measure.wave import column, crossing, read_table, time_outside_window
 
@@ -59,9 +60,30 @@ def pg_fall_delay(path):
     return {"pg_fall_delay_ns": (t_pg - t_leave) * 1e9}
 
 
+def en_restart(path):
+    figures = wave.en_restart(path)
+    table = read_table(path)
+    time = column(table, "time")
+    enable = column(table, "v(en)")
+    vout = column(table, "v(vout)")
+    supply = column(table, "v(vin)")
+    half = 0.5 * np.max(enable)
+    t_drop = crossing(time, enable, half, rising=False)
+    t_again = crossing(time, enable, half, after=t_drop)
+    t_inside = crossing(time, vout, 1.425, after=t_again)
+
+    # pg waits for the window to hold, so a comparator that wakes with a stale state is read
+    # at its own output, from the second en until vout first reaches the window
+    window = (column(table, "v(xdut.xcore.uv_ok)") > 0.5 * supply) & (column(table, "v(xdut.xcore.ov_ok)") > 0.5 * supply)
+    span = (time >= t_again) & (time <= t_inside)
+    figures["window_stale_ns"] = time_outside_window(time[span], vout[span], window[span]) * 1e9
+    return figures
+
+
 FIGURES = {
     "wake_loads": wake_loads,
     "pg_fall_delay": pg_fall_delay,
+    "en_restart": en_restart,
 }
 
 

@@ -3,7 +3,8 @@ import pytest
 
 from measure import pg
 from measure.common import MeasureError
-from tests.test_wave import write_table
+from measure.wave import read_table
+from tests.test_wave import restart_table, write_table
 
 TIME = np.linspace(0, 6e-6, 12001)
 SUPPLY = 1.85
@@ -123,3 +124,40 @@ def test_no_margin_without_a_pg_rise(tmp_path):
     figures = pg.wake_loads(wake_table(tmp_path, power_good=np.zeros_like(TIME)))
     assert figures["pg_rising_edges"] == 0
     assert "pg_margin_ns" not in figures
+
+
+def restart_with_window(tmp_path, stale):
+    # test_wave's restart: en high at 0.5 us, low from 3 to 4 us; the comparators read vout
+    # after 20 ns, and a stale pair reads inside for its first 35 ns after the second en
+    table = read_table(restart_table(tmp_path))
+    time, vout = table["time"], table["v(vout)"]
+    judged = np.interp(time - 20e-9, time, vout)
+    uv_ok = np.where((judged > 1.44) & (table["v(en)"] > 0.9), 1.85, 0.0)
+    ov_ok = np.where(table["v(en)"] > 0.9, 1.85, 0.0)
+    if stale:
+        uv_ok = np.where((time >= 4e-6) & (time < 4.035e-6), 1.85, uv_ok)
+    table["v(xdut.xcore.uv_ok)"] = uv_ok
+    table["v(xdut.xcore.ov_ok)"] = ov_ok
+    return write_table(tmp_path / "window.dat", table)
+
+
+@pytest.mark.parametrize("stale, stale_ns", [(False, 0), (True, 35)])
+def test_restart_reads_a_stale_window(tmp_path, stale, stale_ns):
+    figures = pg.en_restart(restart_with_window(tmp_path, stale))
+    assert figures["window_stale_ns"] == pytest.approx(stale_ns, abs=1)
+    assert figures["pg_outside_ns"] == 0
+
+
+def test_stale_window_of_the_first_wake_is_left_out(tmp_path):
+    table = read_table(restart_with_window(tmp_path, False))
+    time = table["time"]
+    table["v(xdut.xcore.uv_ok)"] = np.where((time >= 0.5e-6) & (time < 0.55e-6), 1.85, table["v(xdut.xcore.uv_ok)"])
+    assert pg.en_restart(write_table(tmp_path / "first.dat", table))["window_stale_ns"] == 0
+
+
+@pytest.mark.parametrize("name", ["v(xdut.xcore.uv_ok)", "v(xdut.xcore.ov_ok)"])
+def test_restart_without_a_comparator_fails(tmp_path, name):
+    table = read_table(restart_with_window(tmp_path, True))
+    del table[name]
+    with pytest.raises(MeasureError):
+        pg.en_restart(write_table(tmp_path / "short.dat", table))
