@@ -985,3 +985,13 @@ crossing of 1.425 V that the slightly larger dropout gives, so pg falls as fast 
 rows pg_restart, rewake, pg_in_step, count and function hold at every corner (commit c30d73e),
 and the pg_window rows were not run again, since their bench holds only the divider and the
 comparators, which did not change.
+
+Because pg now waits for the window to hold, it no longer shows the stale comparators of
+'Power-good after en rises again'. With the reset's gate tied to vss (the planted fault), the
+en_restart bench reads 0 ns of pg outside the window at every corner. The bench therefore also
+reads the comparators' own outputs, as the time during which both read inside the window from
+the second rise of en until Vout first reaches 1.425 V (``window_stale_ns``, the window_restart
+row). On commit 07f2d60 (``signoff sim signoff/moire_rail.toml en_restart --corner CORNER --at
+off=1u,20u``) it reads 0 ns in all ten cases, and 32.3 to 38.2 ns with the fault in nine of them.
+At ff_hot after 20 us it reads 0 ns with the fault as well, because leakage has cleared the
+comparators' state by then.
