@@ -107,22 +107,25 @@ output and the bias mirrors at ground. pg is low, and each power-good comparator
 out of window by en_b. The macro then draws leakage only.
 
 A rising en starts the wake-up. The ripple filter's resistor is bypassed, the amplifier's tail is
-boosted, and the cascode bias vb and the injector gate z are precharged, with the sense sinks run
-as one diode, until the first pg that lasts about 0.3 us. The joins and the bypass are held about
-1 us longer while the amplifier leaves its boost. pg rises only once Vout is inside the window and
-each comparator has judged it after en rose. Wake-up from en to vout within 1 % takes at most
-3 us at 10 mA.
+boosted, the cascode bias vb is precharged and the replica's drain reference r is held on vout,
+until the first pg that lasts about 0.3 us. The bypass and the hold of r last about 1 us longer
+while the amplifier leaves its boost. pg rises only once both comparators have read vout inside
+the window for about 0.3 to 0.7 us, so it rises once per wake-up at every load. Wake-up from en to
+vout within 1 % takes at most 3 us at 10 mA.
 
 In regulation the loop holds vout at twice vref. The cancellation removes the pass array's
-output-conductance current from about 10 kHz up. pg is high while vout is inside the window. It
+output-conductance current from about 10 kHz up. A replica of the sense device, with its drain on
+r, carries the sense current's dc, which the dc sink takes away from the injector, so the injector
+keeps a fixed share of the sense current at every load, line and temperature. pg is high while vout is inside the window. It
 falls when vout falls through about 1.430 V or rises through about 1.577 V, and returns about 1 % of
 vout inside each edge (pg_window bench). A later drop of pg does not restart the wake-up state, so
 the 10 pF filter node is never dumped onto the pass gate.
 
-On a load step the window detectors carry the cancellation's operating point to the new load. On
-a rise, gf is joined to g and f to z. On a release, gf is raised from vin and f is joined down to z
-while that happens and for about 1 us after, so the injector stays on. pg stays high through the
-0.1 to 20 mA steps with 1 us edges.
+On a load step the gate window joins gf to g, or raises it from vin, while they differ by more
+than 30 to 50 mV, and the replica follows the sense device through gf, so the dc sink follows the
+new load at once. A line step down that lowers the sense current faster than r follows, and so
+cuts Md off, re-seats r on vout until Md conducts again. pg stays high through the 0.1 to 20 mA
+steps with 1 us edges.
 
 When en is dropped and raised again the macro runs a new wake-up. pg is never high while vout is
 outside 1.425 to 1.575 V (en_restart bench, en low for 1 us and for 20 us).

@@ -1011,6 +1011,19 @@ The servo bench's operating point had fallen back to the pseudo-transient with v
 and 38 mA in the slices, so its figures did not depend on the load. Its integrator now has
 1 Mohm to ground, as the sense drain bench's has.
 
+Md carries the follower's bias as well as its share, and Mi sixteen times both into vout, so the
+follower's 3.3 uA put about 53 uA on the pass array at no load and the quiescent current at
+178 uA at tt. The follower's source went from L 2 to L 6 (about 1.1 uA), and the cut-off detector
+from a quarter of Md to a full copy, so that it still trips only once Md carries under about
+0.5 uA. The quiescent current then read 156 uA at tt (with the power-good change below merged).
+The loop's phase margin at 0.1 mA and ff_cold moved with it (stability bench, extracted, before
+the power-good change): 49.8 degrees with the 3.3 uA follower, 46.0 degrees with 1.1 uA, and 52.2
+degrees once the power-good change's 25 kohm from vin to g was merged. The same deck with every
+cell from its schematic read 52.8 degrees with 1.1 uA, so the drawn sense slice and injector
+cost about 7 degrees there; which of their parasitics does it was not found. The commit that cut
+the follower's bias names 52.8 degrees, a figure of a scratch run whose injector failed LVS and
+was simulated from its schematic.
+
 Power-good on a light-load wake-up
 ----------------------------------
 On a wake-up into 15 kohm (0.1 mA) pg rose twice and was high while Vout was outside the window
