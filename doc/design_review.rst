@@ -300,8 +300,13 @@ pending wait for a part that is not built yet, and every such row is also listed
      - pg rose twice on a light-load wake-up and was high with Vout outside the window: at
        0.1 mA at ff_hot Vout peaked at 1.667 V and pg was high for 355 ns above 1.575 V.
      - serious
-     - See the power-good rows of the wake_loads bench.
-     - Rows on wake-up at 0.1, 10 and 20 mA (one pg edge, never high outside the window).
+     - pg is qualified: it rises only once both comparators have read the window for about 0.3
+       to 0.7 us, and falls through one gate as before. A 25 kohm resistor from vin to g returns
+       the pass gate faster at light load, so Vout no longer rings through the window. The first
+       overshoot at ff_hot and 0.1 mA is not bounded (1.666 V), and pg stays low through it.
+     - ``pg_once`` and ``pg_wake_window`` rows (wake_loads bench, 15 kohm, 150 ohm and 75 ohm);
+       the comparator reset fault moved to the ``window_restart`` row, since pg now waits for the
+       window.
    * - 37
      - The DC part of the sense current was removed by a sink on the coupling filter's node f
        (20 Mohm, 33 pF), while Md kept 1/33 of the sense current, so every event that lowered the

@@ -178,7 +178,8 @@ fail with it in place.
 | Cc into the cascode source on the output side | `tests/faults/cc_output_side.patch` | `cc_path` |
 | a sense finger's gate drawn on g | `tests/faults/sense_gate_on_g.patch` | LVS of sense_slice |
 | synchroniser latency not subtracted | `tests/faults/latency_not_subtracted.patch` | `logic_bench` and `count` |
-| power-good comparators' reset gate tied to vss | `tests/faults/pg_reset_left_out.patch` | `pg_restart` |
+| power-good comparators' reset gate tied to vss | `tests/faults/pg_reset_left_out.patch` | `window_restart` |
+| replica's drain reference capacitor returned to vss | `tests/faults/replica_cap_to_ground.patch` | `psrr_1mhz` |
 
 The Cc fault is aimed at `cc_path` and not at `phase_margin`. With Cc on the output side the loop
 broken at the feedback input still reads 83 to 110 degrees (stability bench, tt, ss_cold and ss_hot,
