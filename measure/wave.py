@@ -174,16 +174,19 @@ def release_end(time, load):
     return crossing(time, load, low + 0.01 * (high - low), rising=False)
 
 
+def early_and_late(table, t_end, name):
+    # rejection 3 to 8 us and 50 to 55 us after an event, and the lower of the two
+    early = rejection_after(table, t_end, 3e-6)
+    late = rejection_after(table, t_end, 50e-6)
+    return {f"{name}_early_db": early, f"{name}_late_db": late, f"{name}_psrr_db": min(early, late)}
+
+
 def release_burst(edge_path, ramp_path):
     figures = {}
     for case, path in (("edge", edge_path), ("ramp", ramp_path)):
         table = read_table(path)
         t_end = release_end(column(table, "time"), column(table, "i(vload)"))
-        early = rejection_after(table, t_end, 3e-6)
-        late = rejection_after(table, t_end, 50e-6)
-        figures[f"release_{case}_early_db"] = early
-        figures[f"release_{case}_late_db"] = late
-        figures[f"release_{case}_psrr_db"] = min(early, late)
+        figures.update(early_and_late(table, t_end, f"release_{case}"))
     return figures
 
 
@@ -203,11 +206,7 @@ def line_step(path):
     time = column(table, "time")
     figures = {}
     for case, t_end in zip(("down", "up"), step_ends(time, column(table, "v(level)"))):
-        early = rejection_after(table, t_end, 3e-6)
-        late = rejection_after(table, t_end, 50e-6)
-        figures[f"line_{case}_early_db"] = early
-        figures[f"line_{case}_late_db"] = late
-        figures[f"line_{case}_psrr_db"] = min(early, late)
+        figures.update(early_and_late(table, t_end, f"line_{case}"))
     return figures
 
 
