@@ -1020,7 +1020,33 @@ The loop's phase margin at 0.1 mA and ff_cold moved with it (stability bench, ex
 the power-good change): 49.8 degrees with the 3.3 uA follower, 46.0 degrees with 1.1 uA, and 52.2
 degrees once the power-good change's 25 kohm from vin to g was merged. The same deck with every
 cell from its schematic read 52.8 degrees with 1.1 uA, so the drawn sense slice and injector
-cost about 7 degrees there; which of their parasitics does it was not found. The commit that cut
+cost about 7 degrees there; which of their parasitics does it was not found.
+
+Wake step at ss_hot
+-------------------
+The wake_step row (0.1 to 20 mA, 0.8 us after en) read 27.9 dB at ss_hot on the first cut of the
+replica (schematic), 15.2 dB once the power-good change was merged (extracted), and 18.2 dB with
+the soft release of r below (extracted, ``signoff sim`` at ss_hot each time), against 24 dB. It is
+met at the other corners (36.5 to 43.3 dB). A probe of the last run shows the cause: at 20 mA and
+ss_hot z swings from 0.61 to 0.86 V with the 20 mVpp ripple, while xd sits near 0.3 V under vb at
+0.877 V, so Md and Mi run in triode at the ripple peaks and the injector clips. The steady 1 MHz
+rejection at 20 mA and ss_hot is 25.8 dB in the psrr bench, whose small signal does not clip.
+Md needs its 1/17 share for the ripple peak and the replica's mismatch (about 3 % each at 20 mA),
+so the headroom must come from the injector (a higher vb with the second sense cascode's gate
+raised to match, or wider Md and Mi units), which was not tried. The row is listed in
+``signoff/pending`` with these three attempts.
+
+Soft release of the replica reference
+-------------------------------------
+A hard release of r at the end of the hold leaves r wherever the ripple had it, since the switch
+held r on vout while its capacitor's other plate moved with vin. In the wake_step bench at ss_hot
+r then sat about 8 mV above vout from 3 us on (extracted, after the power-good change). The hard
+switch now acts only while trk is high or Md is cut off, and through the rest of the hold r is
+held through 100 kohm, about 0.6 us with its capacitor, so that it follows most of the ripple
+when the hold ends. The same bench then read r 1.5 to 1.8 mV above vout from 3 to 8 us. In the
+burst bench at ss_hot the mean offset over the window read 0.8 to 5.0 mV over the four phases,
+against 3.6 to 8.2 mV with the hard release, and the rejection 41.8 to 42.3 dB against 40.8 to
+42.6 dB. The commit that cut
 the follower's bias names 52.8 degrees, a figure of a scratch run whose injector failed LVS and
 was simulated from its schematic.
 

@@ -97,7 +97,7 @@ xservo vin vss nbias pbias vout sx cg vss sense_servo
 xreplica vin vss nbias pbias r rx cr vin sense_servo
 
 * replica drain reference and its re-seat
-xreference vin vss vout nbias z r settle trk_b cr dc_removal
+xreference vin vss vout nbias z r trk settle_b trk_b cr dc_removal
 
 * cascode bias, second sense cascode and the replica mirror's cascodes
 xcascode vin vss pbias so sn vb vbc trk trk_b vbp vbd ro rc cascode_bias

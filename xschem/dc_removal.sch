@@ -10,7 +10,8 @@ C {devices/iopin.sym} -600 -280 0 0 {name=p3 lab=vout}
 C {devices/ipin.sym} -600 -240 0 0 {name=p4 lab=nbias}
 C {devices/ipin.sym} -600 -200 0 0 {name=p5 lab=z}
 C {devices/iopin.sym} -600 -160 0 0 {name=p6 lab=r}
-C {devices/ipin.sym} -600 -120 0 0 {name=p7 lab=settle}
+C {devices/ipin.sym} -600 -120 0 0 {name=p7 lab=trk}
+C {devices/ipin.sym} -600 0 0 0 {name=p10 lab=settle_b}
 C {devices/ipin.sym} -600 -80 0 0 {name=p8 lab=trk_b}
 C {devices/ipin.sym} -600 -40 0 0 {name=p9 lab=cr}
 T {replica drain reference, about 5 Mohm and 6 pF, corner near 5 kHz} 0 -140 0 0 0.2 0.2 {}
@@ -93,10 +94,10 @@ C {devices/lab_pin.sym} 780 1280 0 0 {name=l46 lab=cut_b}
 C {devices/lab_pin.sym} 820 1310 0 0 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 820 1280 0 0 {name=l48 lab=vss}
 T {inverter} 840 1260 0 0 0.2 0.2 {}
-T {seat_b = not (settle or cut), r re-seated through wake-up, its hold, and whenever Md is cut off} 1600 -140 0 0 0.2 0.2 {}
+T {seat_b = not (trk or cut), r re-seated through wake-up and whenever Md is cut off} 1600 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=M11 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 30 0 0 {name=l49 lab=sx1}
-C {devices/lab_pin.sym} 1580 0 0 0 {name=l50 lab=settle}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l50 lab=trk}
 C {devices/lab_pin.sym} 1620 -30 0 0 {name=l51 lab=vin}
 C {devices/lab_pin.sym} 1620 0 0 0 {name=l52 lab=vin}
 T {series pair, twice the width} 1640 -20 0 0 0.2 0.2 {}
@@ -107,7 +108,7 @@ C {devices/lab_pin.sym} 1620 130 0 0 {name=l55 lab=sx1}
 C {devices/lab_pin.sym} 1620 160 0 0 {name=l56 lab=vin}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 320 0 0 {name=M13 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 290 0 0 {name=l57 lab=seat_b}
-C {devices/lab_pin.sym} 1580 320 0 0 {name=l58 lab=settle}
+C {devices/lab_pin.sym} 1580 320 0 0 {name=l58 lab=trk}
 C {devices/lab_pin.sym} 1620 350 0 0 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 1620 320 0 0 {name=l60 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 480 0 0 {name=M14 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -115,3 +116,15 @@ C {devices/lab_pin.sym} 1620 450 0 0 {name=l61 lab=seat_b}
 C {devices/lab_pin.sym} 1580 480 0 0 {name=l62 lab=seat}
 C {devices/lab_pin.sym} 1620 510 0 0 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 1620 480 0 0 {name=l64 lab=vss}
+T {soft re-seat through the hold after wake-up} 0 1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1120 0 0 {name=M15 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1150 0 0 {name=l67 lab=r}
+C {devices/lab_pin.sym} -20 1120 0 0 {name=l68 lab=settle_b}
+C {devices/lab_pin.sym} 20 1090 0 0 {name=l69 lab=rs}
+C {devices/lab_pin.sym} 20 1120 0 0 {name=l70 lab=vin}
+T {while settle is high} 40 1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 1280 0 0 {name=R3 L=106 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 1250 0 0 {name=l71 lab=vout}
+C {devices/lab_pin.sym} 0 1310 0 0 {name=l72 lab=rs}
+C {devices/lab_pin.sym} -20 1280 0 0 {name=l73 lab=vin}
+T {about 100 kohm, 0.6 us with the capacitor, so r still carries most of the ripple when the hold ends and is left within a few mV of vout, where a hard release leaves it up to the ripple's amplitude off} 40 1260 0 0 0.2 0.2 {}
