@@ -372,6 +372,30 @@ window's margin over the ripple of z is met without mismatch, but 3 of 20 mismat
 ss_hot and 20 mA fall under it (-17.2 mV at worst, window_margin bench, ``signoff sim`` at commit
 d36d668), which is listed there too.
 
+Wake-up peak, off state and pg delay
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below come from ``signoff sim`` at each corner of commit c30d73e (the power-good
+change on the cancellation of commit 0a3f84f, drawn core extracted), with the wake_loads,
+off_leakage and pg_fall benches. No row judges the peak, the leakage or the delay. The peak is the
+highest vout after en, with resistor loads. The leakage is with en low into 15 kohm. The delay is
+from vout falling through 1.425 V, at 135 mV/us, to pg falling to half of vin.
+
+=========  ==============  ==============  ==============  ==============  ============  ============
+corner     peak, 0.1 mA    peak, 10 mA     peak, 20 mA     vout, en low    leakage       pg delay
+=========  ==============  ==============  ==============  ==============  ============  ============
+tt         1.600 V         1.563 V         1.553 V         1.40 mV         93.6 nA       127.8 ns
+ss_cold    1.593 V         1.573 V         1.548 V         0.0025 mV       0.17 nA       111.1 ns
+ss_hot     1.585 V         1.538 V         1.529 V         24.4 mV         1.62 uA       206.4 ns
+ff_cold    1.616 V         1.585 V         1.579 V         0.31 mV         20.6 nA       26.5 ns
+ff_hot     1.666 V         1.560 V         1.554 V         544.5 mV        36.3 uA       156.3 ns
+=========  ==============  ==============  ==============  ==============  ============  ============
+
+pg stays low through the wake-up overshoot at every load, because it rises only once both
+comparators have read the window for 0.3 to 0.7 us. With the replica DC removal merged, the
+wake_loads bench at ff_hot read a peak of 1.694 V at 0.1 mA, one pg edge and no time outside the
+window (``signoff sim`` at ff_hot of the merge commit, extracted).
+
 At the nominal corners pg falls about 5 mV inside the lower edge and about 2 mV outside the upper
 edge. Over mismatch the upper edge trips up to 10 mV above 1.575 V, so in such a sample pg can
 stay high with vout just above the window.

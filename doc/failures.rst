@@ -991,7 +991,10 @@ Three sizing steps were needed on the way, each run at the corners named (``sign
 2. The second servo loaded pbias, and the sense drain ripple at ss_hot read 1.01 % against 1 %
    (0.98 % on commit 0a3f84f). The servo capacitor went from 7 to 6 um square (0.91 %). That left
    the replica's servo at 50.5 degrees at 0.1 mA and ss_cold, so its cascode gate got a second
-   capacitor of 6 um square to vin, for 57.3 degrees. The sense servo reads 46.2 degrees at
+   capacitor of 6 um square to vin, for 57.3 degrees. The crossings run then read 47.7 degrees
+   at ss_hot_lowrc and 0.1 mA, and the capacitor went to 9 um square: 57.7 degrees there, with
+   the replica's Vsd ripple at ss_hot at 0.56 % of vin (``signoff sim`` of the crossings and the
+   macro configurations, extracted). The sense servo reads 46.2 degrees at
    0.1 mA and ss_cold, where no row judges it, and 67.6 degrees or more at 10 mA.
 3. A release of the bypass at a random phase of the ripple freezes r up to the ripple's amplitude
    off Vout, since r follows vin through its capacitor. The burst bench reads r 5.7 to 6.4 mV

@@ -35,7 +35,7 @@ C {devices/lab_pin.sym} -20 440 0 0 {name=l10 lab=seat_b}
 C {devices/lab_pin.sym} 20 410 0 0 {name=l11 lab=vout}
 C {devices/lab_pin.sym} 20 440 0 0 {name=l12 lab=vin}
 T {re-seat switch, r on vout, no vds while off since r rests at vout} 40 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=C2 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=C2 model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 570 0 0 {name=l65 lab=cr}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l66 lab=vin}
 T {on the replica's cascode gate, to vin like the servo's own, for its margin at light load} 40 580 0 0 0.2 0.2 {}
