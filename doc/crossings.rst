@@ -14,13 +14,13 @@ ff_cold_highrc     ff       1.95 V  -40 C   high
 ff_hot_lowvin      ff       1.75 V  125 C   low
 =================  =======  ======  ======  =========
 
-The run below is one ``make crossings``, which runs ``crossings/run`` once for each corner, four
-at a time. It started from the tree of commit 6cebc90. Commit b9805c5, which drops the estimated
-wire loads of the injector's nets, landed about 1.5 minutes into the run, so every case but the
-first few at each corner includes it. Each figure is from the schematic with the drawn core extracted, at 10 mA unless a load is
-given, and the limits are those of the rows that the two configurations hold. The gate driver is
-run at both ends of its current range, 0.1 mA and 20 mA, and the dropout bench takes it to its
-largest current.
+The run below is one ``make crossings`` (``JOBS=1``), which runs ``crossings/run`` once for each
+corner, four at a time, on the tree of commit 5f039c0, the first with the replica DC removal and
+the qualified pg merged. Each figure is from the schematic with the drawn core extracted, at
+10 mA unless a load is given, and the limits are those of the rows that the two configurations
+hold. The gate driver is run at both ends of its current range, 0.1 mA and 20 mA, and the dropout
+bench takes it to its largest current. The mismatch rows name the sign-off corners, so no
+mismatch sample runs here.
 
 Results
 -------
@@ -29,39 +29,51 @@ Results
 figure                                    limit      ss_cold    ss_hot      ff_cold     ff_hot
                                                      lowrc      lowrc       highrc      lowvin
 ========================================  =========  =========  ==========  ==========  ==========
-start-up error, en high, 0.1 mA (%)       1          0.13       0.29        0.27        0.40
-quiescent current, no load (uA)           200        106.6      106.1       111.2       113.4
-Cc node ripple, 1 MHz (% of vin)          1          2.56       3.67        1.78        3.04
-sense drain ripple, 1 MHz (% of vin)      1          4.19       0.88        0.35        1.14
-servo phase margin (deg)                  50         67.1       71.7        73.5        74.5
-PSRR at 1 MHz (dB)                        24         42.0       46.3        33.3        39.8
-PSRR at 10 kHz (dB)                       45         67.5       62.5        67.5        62.2
-lowest PSRR, 100 Hz to 100 MHz (dB)       0          -2.8       -0.9        -3.2        -0.8
-phase margin, 0.1 mA (deg)                50         56.0       59.7        50.1        56.8
-phase margin, 20 mA (deg)                 50         60.4       60.1        60.7        57.6
-driver-input margin, 0.1 mA (deg)         50         57.0       51.5        63.7        55.9
-driver-input margin, 20 mA (deg)          50         87.8       82.5        30.7        78.0
-dropout at 20 mA (mV)                     200        169        175         stopped     157
-sense ratio error, 1 MHz (%)              3          1.28       1.03        0.45        1.25
-injector gain error, 1 MHz (%)            3          1.69       2.24        0.97        3.19
-driver mirror error, 0.1 mA (%)           3          0.07       0.02        0.57        0.05    
+start-up error, en high, 0.1 mA (%)       1          0.05       0.07        0.04        0.12
+quiescent current, no load (uA)           200        174.9      148.1       165.8       150.7
+Cc node ripple, 1 MHz (% of vin)          1          2.53       3.65        1.76        3.04
+sense drain ripple, 1 MHz (% of vin)      1          0.32       0.84        0.32        1.06
+replica Vsd ripple, 1 MHz (% of vin)      1          0.64       0.45        0.56        0.48
+servo phase margin, 10 mA (deg)           50         67.9       82.9        84.9        49.5
+replica servo margin, 0.1 mA (deg)        50         48.2       47.7        70.8        69.3
+PSRR at 1 MHz (dB)                        24         42.2       45.9        33.3        38.5
+PSRR at 10 kHz (dB)                       45         70.0       66.5        70.2        65.8
+lowest PSRR, 100 Hz to 100 MHz (dB)       0          -2.8       -0.7        -3.3        -0.7
+phase margin, 0.1 mA (deg)                50         57.7       64.1        51.6        60.7
+phase margin, 20 mA (deg)                 50         59.8       57.7        60.7        54.5
+driver-input margin, 0.1 mA (deg)         50         42.9       35.2        46.4        43.2
+driver-input margin, 20 mA (deg)          50         65.1       75.2        29.4        60.6
+dropout at 20 mA (mV)                     200        175.5      181.6       stopped     163.1
+sense ratio error, 1 MHz (%)              3          0.12       0.12        0.03        0.18
+replica ratio error (%)                   3          0.00       0.01        0.01        0.01
+injector gain error, 1 MHz (%)            3          0.55       0.73        0.71        0.63
+driver mirror error, 0.1 mA (%)           3          0.07       0.02        0.57        0.05
 driver mirror error, 20 mA (%)            3          0.06       0.07        0.33        0.44
 ========================================  =========  =========  ==========  ==========  ==========
 
-The pg comparator bench ran at every crossing and read a rising trip (``trip_rise_mv``) of 7.1 to
-10.0 mV and delays of 144 to 189 ns. No row judges that bench alone.
+The dropout bench at ff_cold_highrc was stopped after 12 minutes, with four of its eleven
+operating points done, each through the pseudo-transient; the dropout row holds ss_hot alone.
+The replica servo's margin at 0.1 mA is the lowest of its two loads, and the sense servo's row is
+at 10 mA. The pg comparator bench ran at every crossing and read a rising trip of 7.0 to 10.0 mV.
+No row judges that bench alone.
 
 Misses
 ------
 
-The Cc node ripple, the rejection floor and the driver-input margin at 20 mA miss here as they do
-at the sign-off corners, where their rows are open. The other misses are the crossings' own and
-are not mended yet. Each is also listed in ``signoff/pending``.
+The Cc node ripple, the rejection floor and the driver-input margin miss here as they do at the
+sign-off corners, where their rows are open. The crossings' own misses are these:
 
-- At ff_hot_lowvin the sense drain ripple is 1.14 %, the corner where the drain servo has the
-  least gain at 1 MHz (30.9 dB).
-- At ff_cold_highrc the 1 MHz rejection is 33.3 dB, and its mismatch sample 13 reads 8.1 dB, the
-  same false operating point of the wake latch that the sign-off run shows at ff_cold.
+- The replica servo read 48.2 degrees at ss_cold_lowrc and 47.7 degrees at ss_hot_lowrc, at
+  0.1 mA. Its cascode gate capacitor to vin went from 6 to 9 um square, and the servo bench then
+  read 58.8 and 57.7 degrees there (``signoff sim crossings/moire_rail_crossings.toml servo
+  --corner ss_cold_lowrc``, and the same at ss_hot_lowrc, on the tree of commit e3624f7). Mended.
+- At ff_hot_lowvin the sense drain ripple is 1.06 % (1.14 % before the replica), the corner where
+  the drain servo has the least gain at 1 MHz (32.3 dB), and the servo's own margin at 10 mA is
+  49.5 degrees, since its capacitor went from 7 to 6 um square for the ripple at ss_hot. Listed in
+  ``signoff/pending``, not mended.
+- At ff_cold_highrc the 1 MHz rejection is 33.3 dB, above the 24 dB row and under the 34 dB
+  stretch row, which holds tt alone and is printed here only because the configuration includes
+  every row.
 
 Reruns
 ------
