@@ -76,81 +76,88 @@ operating point: the wake state, held at any level, leaves Vout inside the windo
 
 ## Results
 
-The figures below come from one `signoff run signoff/moire_rail.toml` of commit 8334297, run by
-`.ci/run` on a clean clone, at the five corners of the specification: tt (1.85 V, 27 C), ss at
-1.75 V at -40 and 125 C, ff at 1.95 V at -40 and 125 C. The sense slice, the injector and the
-gate driver are simulated from their extracted layouts and every other cell from its schematic.
-The model rows come from the model bench of the same run, and the sequencer's rows from its two
-command benches. Each cell gives the typical figure, then the worst over corners with its corner.
-Where a row is judged at several loads or samples, the typical figure is the worst of them at tt.
-Open rows are listed with their reasons in `signoff/pending`, and `doc/datasheet.rst` gives every
-figure with its source.
+The figures below come from one `signoff run signoff/moire_rail.toml` of commit 78462bd, run by
+`.ci/run` on a clean clone with an empty HOME, at the five corners of the specification: tt
+(1.85 V, 27 C), ss at 1.75 V at -40 and 125 C, ff at 1.95 V at -40 and 125 C. The sense slice, the
+injector and the gate driver are simulated from their extracted layouts and every other cell from
+its schematic. That run ended SIGNOFF FAIL: the model's loop block found a false operating point at
+ss_cold, and the gate filter fault no longer moves the 1 MHz row. Both are now listed in
+`signoff/pending`, and `.ci/run` stopped there, so the drawn core's configuration and the project's
+tests did not run in it. Each cell gives the typical figure, then the worst over corners with its
+corner. Open rows are listed with their reasons in `signoff/pending`.
 
 | row | limit | typical, worst | status |
 |---|---|---|---|
-| function (tt and every corner): output error after pg | at most 5 % | 3.13 %, 3.40 % (ff_cold) | met |
-| count against the power-good delay | at most 1 clock | 0.18, 0.83 (ff_hot) | met |
-| wake-up, en to Vout within 1 %, 10 mA | at most 3 us | 0.99 us, 1.24 us (ss_hot) | met |
-| PSRR at 1 MHz, 10 mA | at least 24 dB | 37.0 dB, 36.4 dB (ff_cold) | met |
-| PSRR at 1 MHz, 20 mismatch samples at each corner | at least 24 dB | 36.4 dB, 36.0 dB (ff_cold, sample 6) | met |
-| PSRR at 10 kHz, 10 mA | at least 45 dB | 70.4 dB, 63.0 dB (ss_hot) | met |
-| undershoot, 0.1 to 20 mA in 1 us | at most 150 mV | 86 mV, 142 mV (ss_hot) | met |
-| phase margin at 0.1, 1 and 20 mA | at least 50 deg | 55.6 deg, 51.6 deg (ff_cold, 0.1 mA) | met |
-| dropout at 20 mA, ss_hot only | at most 200 mV | 175 mV | met |
-| quiescent current, no load, tt only | at most 200 uA | 110 uA | met |
-| start-up, Vin ramp with en high, error 10 us later | at most 1 % | 0.19 %, 0.50 % (ss_hot) | met |
-| model PSRR against the transistors | at most 3 dB | 0.12 dB, 0.59 dB (ss_hot) | met |
+| function (tt and every corner): output error after pg | at most 5 % | 1.86 %, 2.09 % (ss_hot) | met |
+| count against the power-good delay | at most 1 clock | 0.25, 0.47 (ff_hot) | met |
+| wake-up, en to Vout within 1 %, 10 mA | at most 3 us | 1.47 us, 1.94 us (ss_hot) | met |
+| PSRR at 1 MHz, 10 mA | at least 24 dB | 37.1 dB, 36.6 dB (ff_cold) | met |
+| PSRR at 1 MHz, 20 mismatch samples at each corner | at least 24 dB | 37.3 dB, 35.9 dB (ff_cold, sample 8) | met |
+| PSRR at 10 kHz, 10 mA | at least 45 dB | 73.4 dB, 66.4 dB (ss_cold) | met |
+| undershoot, 0.1 to 20 mA in 1 us | at most 150 mV | 45 mV, 74 mV (ss_hot) | met |
+| phase margin at 0.1, 1 and 20 mA | at least 50 deg | 59.4 deg, 52.2 deg (ff_cold, 0.1 mA) | met |
+| dropout at 20 mA, ss_hot only | at most 200 mV | 181.5 mV | met |
+| quiescent current, no load, tt only | at most 200 uA | 156 uA | met |
+| start-up, Vin ramp with en high, error 10 us later | at most 1 % | 0.05 %, 0.13 % (ff_hot) | met |
+| model PSRR against the transistors | at most 3 dB | 0.23 dB, 49.9 dB (ss_cold) | open |
 | sequencer bench failures, outputs unknown after reset | 0 | 0, 0 (RTL) | met |
 | sequencer setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 13.92 ns, 0.193 ns (routed) | met |
 | sequencer routing and antenna violations | 0 | 0 (routed) | met |
-| stretch: PSRR at 1 MHz, typical, extracted | at least 34 dB | 37.0 dB | met |
+| stretch: PSRR at 1 MHz, typical, extracted | at least 34 dB | 37.1 dB | met |
 | stretch: output noise, 10 Hz to 100 kHz, .noise estimate | at most 80 uV | 87.6 uV, 102 uV (ff_hot) | missed |
-| burst PSRR, 3 to 8 us after en | at least 24 dB | 37.6 dB, 21.7 dB (ss_hot) | open |
-| PSRR after a 0.1 to 10 mA step with pg high | at least 24 dB | 39.4 dB, 31.5 dB (ss_hot) | met |
-| PSRR after a 20 to 10 mA release, 1 us edge, 3 to 8 and 50 to 55 us after | at least 24 dB | 36.5 dB, 32.6 dB (ss_cold) | met |
-| PSRR after a 100 us ramp from 20 to 10 mA, the same windows | at least 24 dB | 34.0 dB, 34.0 dB (tt) | met |
-| overshoot, 20 to 0.1 mA in 1 us | at most 150 mV | 76 mV, 108 mV (ff_hot) | met |
+| burst PSRR, 3 to 8 us after en, four ripple phases | at least 24 dB | 37.2 dB, 36.6 dB (ff_cold) | met |
+| PSRR after a 0.1 to 10 mA step with pg high | at least 24 dB | 40.0 dB, 31.8 dB (ss_hot) | met |
+| PSRR after a 20 to 10 mA release, 1 us edge, 3 to 8 and 50 to 55 us after, four phases | at least 24 dB | 34.3 dB, 29.6 dB (ss_hot) | met |
+| PSRR after a 100 us ramp from 20 to 10 mA, the same windows, four phases | at least 24 dB | 33.9 dB, 29.1 dB (ss_hot) | met |
+| PSRR after a 50 mV line step down, 3 to 8 and 50 to 55 us after | at least 24 dB | 37.0 dB, 37.0 dB (tt) | met |
+| PSRR after the 50 mV line step up, the same windows | at least 24 dB | 36.7 dB, 36.4 dB (ff_cold) | met |
+| PSRR 3 to 8 us after en with a 0.1 to 20 mA step 0.8 us after en | at least 24 dB | 38.7 dB, 18.0 dB (ss_hot) | open |
+| overshoot, 20 to 0.1 mA in 1 us | at most 150 mV | 56 mV, 81 mV (ss_hot) | met |
 | load-step edges during which pg falls | none | 0 | met |
+| pg rising edges on wake-up at 0.1, 10 and 20 mA | exactly 1 | 1, 1 | met |
+| time pg is high with Vout outside the window on wake-up at 0.1, 10 and 20 mA | 0 ns | 0 ns, 0 ns | met |
 | time pg is high with Vout outside the window, en low for 1 and 20 us, then high | 0 ns | 0 ns, 0 ns | met |
-| second wake-up after en low for 1 and 20 us | at most 3 us | 0.90 us, 1.18 us (ss_hot, 20 us) | met |
+| time both comparators read the window before Vout reaches it, after en rises again | 0 ns | 0 ns, 0 ns | met |
+| second wake-up after en low for 1 and 20 us | at most 3 us | 1.36 us, 1.90 us (ss_hot, 20 us) | met |
 | lower pg edge, falling, against 1.425 V | within 1.5 % of Vout | 0.33 %, 0.35 % (ff_hot) | met |
 | upper pg edge, rising, against 1.575 V | within 1.5 % of Vout | 0.14 %, 0.16 % (ff_cold) | met |
 | hysteresis of the lower and upper pg edges | 0.5 to 2 % of Vout | 1.06 % and 1.17 %, 0.93 % and 1.02 % (ff_cold) | met |
-| pg edges, 20 mismatch samples at each corner | within 1.5 % of Vout | 0.73 % (lower), 0.76 % (lower, ss_hot) | met |
-| pg hysteresis, 20 mismatch samples at each corner | 0.5 to 2 % of Vout | 1.03 %, 0.89 % (lower, ff_cold) | met |
-| phase margin at the driver input | at least 50 deg | 37.7 deg (1 mA), 22.2 deg (ff_cold, 20 mA) | open |
-| lowest PSRR, 100 Hz to 100 MHz, 0.1, 10 and 20 mA | at least 0 dB | -2.5 dB, -5.0 dB (ff_cold, 20 mA) | open |
-| ripple at the Cc node, 1 MHz | at most 1 % | 2.27 %, 3.65 % (ss_hot) | open |
-| sense drain ripple, 1 MHz | at most 1 % | 0.33 %, 0.98 % (ss_hot) | met |
-| sense drain servo phase margin | at least 50 deg | 69.0 deg, 69.0 deg (tt) | met |
+| pg edges, 20 mismatch samples at each corner | within 1.5 % of Vout | 0.15 % (lower), 0.76 % (lower, ss_hot) | met |
+| pg hysteresis, 20 mismatch samples at each corner | 0.5 to 2 % of Vout | 1.07 %, 0.89 % (lower, ff_cold) | met |
+| phase margin at the driver input | at least 50 deg | 35.6 deg (0.1 mA), 22.5 deg (ff_cold, 20 mA) | open |
+| lowest PSRR, 100 Hz to 100 MHz, 0.1, 10 and 20 mA | at least 0 dB | 10.0 dB (0.1 mA), -4.8 dB (ff_cold, 20 mA) | open |
+| ripple at the Cc node, 1 MHz | at most 1 % | 2.25 %, 3.63 % (ss_hot) | open |
+| sense drain ripple, 1 MHz | at most 1 % | 0.31 %, 0.91 % (ss_hot) | met |
+| sense drain servo phase margin, 10 mA | at least 50 deg | 71.3 deg, 71.1 deg (ss_cold) | met |
+| replica Vsd ripple, 1 MHz | at most 1 % | 0.48 %, 0.62 % (ss_cold) | met |
+| replica servo phase margin, 0.1 and 10 mA | at least 50 deg | 62.9 deg, 62.9 deg (tt, 0.1 mA) | met |
 | Cc path phase at 10 MHz | at least 90 deg | 139 deg, 134 deg (ss_hot) | met |
-| filter offset, gf against g, 0.1 and 10 mA | at most 1 mV | 0.02 mV, 0.11 mV (ff_cold) | met |
-| coupling filter tracking window | at least 70 mV | 107 mV, 96 mV (ss_cold) | met |
-| coupling window over the ripple of z, 20 mA | at least 0 mV | 76 mV, 20.5 mV (ss_hot) | met |
-| model PSRR at 1 MHz, 10 mA | at least 24 dB | 37.1 dB, 36.5 dB (ff_cold) | met |
+| filter offset, gf against g, 0.1 and 10 mA | at most 1 mV | 0.01 mV, 0.21 mV (ss_hot) | met |
+| model PSRR at 1 MHz, 10 mA | at least 24 dB | 37.3 dB, -11.7 dB (ss_cold) | open |
 
 The rows above the stretch rows are the specification's, and the rest are the project's own,
-from the design review. The model row on its own 1 MHz rejection lets a fault in a block move a
-figure of the model. The coupling window's margin over the ripple of z is met without mismatch,
-but 3 of 20 mismatch samples at ss_hot fall under it (-17.2 mV at worst, window_margin bench,
-`signoff sim` at commit d36d668), which is listed in `signoff/pending`. The noise is set by the
-error amplifier's output mirror, whose sources are degenerated; the ripple cancellation block adds
-under 0.1 uV.
+from the design review. The wake-step row at ss_hot is set by the injector's headroom at 20 mA,
+where the ripple drives Md and Mi into triode, and the model rows at ss_cold by the false operating
+point of the model's loop block; both are described in the design failure notes. The noise is set
+by the error amplifier's output mirror; the ripple cancellation adds nothing that the noise bench
+resolves (87.6 uV at tt and 102.2 uV at ff_hot before and after the replica).
 
 ### Drawn core
 
-`signoff run signoff/moire_rail_core.toml` of commit 8334297, in the same `.ci/run`, judges each
-drawn cell alone, on its extracted layout, at the same five corners, and ends SIGNOFF PASS. Every
-cell passes the kit's KLayout DRC and Magic's full rules with no error, and matches its schematic
-in LVS.
+The sense slice and the injector were redrawn for the replica DC removal. `signoff run
+signoff/moire_rail_core.toml` of commit c719e56 passed DRC (the kit's KLayout deck and Magic's full
+rules) and LVS on all three cells and ended SIGNOFF OPEN on the injector gain, which the cascoded
+replica mirror then mended. On the final tree `signoff extract` matches every cell to its
+schematic, a `--only drc` run passes on a scratch copy with the final follower, and the core
+benches were run with `signoff sim` at the corners named below. The whole core configuration
+was not run again, because `.ci/run` of commit 78462bd stopped at the macro configuration.
 
-| cell | area | row | limit | typical | worst |
-|---|---|---|---|---|---|
-| sense_slice | 310 um2 | sense current against its pass slice at 1 MHz | at most 3 % | 0.61 % | 2.69 % (ff_cold) |
-| sense_slice | | the same, 10 mismatch samples at tt | at most 6 % | 2.51 % | |
-| injector | 6516 um2 | current into vout against 16 times its input at 1 MHz | at most 3 % | 0.88 % | 2.84 % (ff_hot) |
-| injector | | the same, 10 mismatch samples at tt | at most 6 % | 2.78 % | |
-| gate_driver | 212 um2 | drawn pass slice against 1.5 times the diode, 0.1 and 20 mA | at most 3 % | 0.11 % | 0.57 % (ff_cold, 0.1 mA) |
+| cell | area | row | limit | figure |
+|---|---|---|---|---|
+| sense_slice | 441 um2 (c719e56) | sense current against its pass slice at 1 MHz | at most 3 % | 0.05 % tt, 0.12 % ss_cold (c719e56) |
+| sense_slice | | replica dc current against half the sense current | at most 3 % | 0.005 % tt, 0.009 % ff_cold (c719e56) |
+| injector | 8844 um2 (c719e56) | current into vout against 16 times its input at 1 MHz | at most 3 % | 0.46 % tt, 0.53 % ss_hot, 0.16 to 2.26 % over 10 samples at tt |
+| gate_driver | 212 um2 | drawn pass slice against 1.5 times the diode, 0.1 and 20 mA | at most 3 % | 0.10 % tt, 0.57 % (ff_cold, 0.1 mA) (c719e56) |
 
 | sense_slice | injector | gate_driver |
 |---|---|---|
