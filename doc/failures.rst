@@ -955,16 +955,15 @@ that commit):
 figure (dB)                          tt, before   tt, after    ss_hot,      ss_hot,
                                                                before       after
 ===================================  ===========  ===========  ===========  ===========
-line step down, worst window         37.6         37.3         19.5         40.3
-line step up, worst window           36.5         36.9         40.4         42.3
-wake step, 3 to 8 us after en        40.3         43.3         18.7         27.9
-burst, worst of four phases          37.5         37.4         21.7         42.5
+line step down, worst window         37.6         37.0         19.5         39.1
+line step up, worst window           36.5         36.7         40.4         41.1
+wake step, 3 to 8 us after en        40.3         38.7         18.7         18.0
+burst, worst of four phases          37.5         37.2         21.7         40.8
 ===================================  ===========  ===========  ===========  ===========
 
-The after columns are ``signoff sim`` at each corner of the commit that introduced the servo
-capacitor change, with the drawn core extracted, except the ss_hot line step and wake step, which
-are schematic runs of the first cut. The ss_hot wake step is set by the steady rejection at 20 mA
-there (25.8 dB at 1 MHz in the psrr bench, schematic), not by the event.
+The after columns are the ``.ci/run`` of commit 78462bd (extracted), which also holds the qualified
+pg. The wake step at ss_hot is not an event figure: it is set by the injector's headroom at 20 mA
+(see 'Wake step at ss_hot' below).
 
 The dc is now removed by a replica of the sense device, half its width and interdigitated with it
 in the sense slice, on gf and vin. A copy of the sense drain servo holds the replica's drain on r,
@@ -1156,3 +1155,28 @@ row). On commit 07f2d60 (``signoff sim signoff/moire_rail.toml en_restart --corn
 off=1u,20u``) it reads 0 ns in all ten cases, and 32.3 to 38.2 ns with the fault in nine of them.
 At ff_hot after 20 us it reads 0 ns with the fault as well, because leakage has cleared the
 comparators' state by then.
+
+Model loop block at ss_cold
+---------------------------
+The ``.ci/run`` of commit 78462bd read the model 49.9 dB off the transistors at ss_cold, with
+-11.7 dB of rejection at 1 MHz, while the other corners read 0.07 to 0.23 dB. The loop block's
+operating point failed in Newton, gmin and source stepping there and fell back to the
+pseudo-transient, which cannot move the 1 F capacitors that hold vout and the injector's output at
+ac, so the block settled at vout 1.12 V with its loop open (loop gain -1.4 dB at 10 kHz). The
+macro's own psrr bench at ss_cold also needs the pseudo-transient but has no such hold, and reads
+38.2 dB. Two scratch attempts were run at ss_cold and not kept: the holds' sources set to 1.5 V at
+dc (the block still settled off, loop gain 24.2 dB at 10 kHz), and a nodeset of the macro's
+operating point together with the holds made small for the first operating point, which placed
+vout at 1.5005 V but left each ac analysis to fall back again and a mismatch sample's operating
+point failing. Both model rows are listed in ``signoff/pending``. Why Newton fails in the block at
+ss_cold, and not before the replica, was not found.
+
+Gate filter fault and the replica
+---------------------------------
+With the gate filter's capacitor on vss the sense device's gate carries the supply ripple, and
+the macro read 13.0 to 17.4 dB at 1 MHz before the replica. The replica sits on the same gf, so it
+carries the same gate ripple, and the dc sink takes 32/34 of it back out of sn. The ``.ci/run`` of
+commit 78462bd read 32.7 to 35.0 dB with the fault against 36.6 to 42.3 dB without it, so the
+fault no longer makes psrr_1mhz miss, and its model fault cannot be judged while the model misses
+at ss_cold. Both stay in as listed misses in ``signoff/pending``. A row that reads the gate ripple
+on gf directly has not been added.
