@@ -320,9 +320,10 @@ pending wait for a part that is not built yet, and every such row is also listed
        current) is load that the pass array carries, and takes dropout to about 235 mV.
      - serious
      - Events are ridden by re-seating r, not by headroom. Md keeps 1/17 of the sense current
-       plus the follower's 3 uA, enough for the ripple peak and the replica's mismatch. Dropout
-       is 181.5 mV at ss_hot (175 mV before), and the quiescent current 178 uA at tt (110 uA
-       before), mostly the follower's 3 uA mirrored sixteen times into Mi.
+       plus the follower's 1 uA, enough for the ripple peak and the replica's mismatch. Dropout
+       is 181.5 mV at ss_hot (175 mV before), and the quiescent current 156 uA at tt (110 uA
+       before), from the follower's bias mirrored sixteen times into Mi, the second servo and the
+       25 kohm of the power-good change (.ci/run of commit 78462bd).
      - ``dropout`` and ``quiescent`` rows.
    * - 39
      - (The fix of rows 31, 35 and 37.) A replica of the sense device, half its width and
