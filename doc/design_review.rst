@@ -333,8 +333,8 @@ pending wait for a part that is not built yet, and every such row is also listed
        cascoded like the sink, so the sink takes 32/34 of the sense current's dc at every load,
        line and temperature and almost none of its ripple.
      - design
-     - r's resistor is bypassed while the wake state and its 1 us hold are set, and whenever a
-       quarter-size copy of Md on z shows Md under about 2 uA, so that a clip ends within the
+     - r is held on vout while the wake state is set, through 100 kohm for its 1 us hold, and
+       whenever a copy of Md on z shows Md under about 0.5 uA, so that a clip ends within the
        event.
      - ``replica_vsd_ripple``, ``replica_servo_phase_margin``, ``replica_ratio`` rows and every
        event row; the planted fault ``replica_cap_to_ground``.
