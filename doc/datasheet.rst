@@ -354,23 +354,22 @@ The project adds rows of its own from the design review. All come from run R, ex
      - at most 1 mV
      - 0.02 mV, 0.11 mV (ff_cold)
      - met
-   * - coupling filter tracking window
-     - at least 70 mV
-     - 107 mV, 96 mV (ss_cold)
-     - met
-   * - coupling window's trip less the ripple peak of z, 20 mA
-     - at least 0 mV
-     - 76 mV, 20.5 mV (ss_hot)
-     - met
    * - model PSRR at 1 MHz
      - at least 24 dB
      - 37.1 dB, 36.5 dB (ff_cold)
      - met (model, run R)
 
-Every open row is listed in ``signoff/pending`` with its reason and attempts. The coupling
-window's margin over the ripple of z is met without mismatch, but 3 of 20 mismatch samples at
-ss_hot and 20 mA fall under it (-17.2 mV at worst, window_margin bench, ``signoff sim`` at commit
-d36d668), which is listed there too.
+Every open row is listed in ``signoff/pending`` with its reason and attempts. The coupling filter
+and its window rows were removed with the replica DC removal.
+
+The replica DC removal and the qualified pg came after run R. The ``.ci/run`` of commit 78462bd
+(extracted core) gives, for the rows that they changed or added: burst 37.2 dB at tt and 36.6 dB
+at worst (ff_cold) over four ripple phases; the release rows 29.6 and 29.1 dB at worst (ss_hot);
+the line step rows 37.0 and 36.4 dB at worst; the wake step 38.7 dB at tt and 18.0 dB at ss_hot
+(open); the replica's Vsd ripple 0.48 to 0.62 % of vin; the replica servo 62.9 degrees at worst;
+one pg edge and no time outside the window on wake-up at 0.1, 10 and 20 mA; dropout 181.5 mV;
+quiescent current 156 uA; undershoot 74 mV and overshoot 81 mV at worst (ss_hot); phase margin
+52.2 degrees at worst (ff_cold, 0.1 mA). The README's results table lists every row of that run.
 
 Wake-up peak, off state and pg delay
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
