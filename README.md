@@ -145,19 +145,21 @@ resolves (87.6 uV at tt and 102.2 uV at ff_hot before and after the replica).
 ### Drawn core
 
 The sense slice and the injector were redrawn for the replica DC removal. `signoff run
-signoff/moire_rail_core.toml` of commit c719e56 passed DRC (the kit's KLayout deck and Magic's full
-rules) and LVS on all three cells and ended SIGNOFF OPEN on the injector gain, which the cascoded
-replica mirror then mended. On the final tree `signoff extract` matches every cell to its
-schematic, a `--only drc` run passes on a scratch copy with the final follower, and the core
-benches were run with `signoff sim` at the corners named below. The whole core configuration
-was not run again, because `.ci/run` of commit 78462bd stopped at the macro configuration.
+signoff/moire_rail_core.toml` of commit 2dc1ad5 (the tree of this README's macro run with the
+later document and pending changes) judges each drawn cell alone, on its extracted layout, at the
+same five corners, and ends SIGNOFF PASS. Every cell passes the kit's KLayout DRC and Magic's full
+rules with no error, and matches its schematic in LVS. It was run alone, outside `.ci/run`, which
+stopped at the macro configuration.
 
-| cell | area | row | limit | figure |
-|---|---|---|---|---|
-| sense_slice | 441 um2 (c719e56) | sense current against its pass slice at 1 MHz | at most 3 % | 0.05 % tt, 0.12 % ss_cold (c719e56) |
-| sense_slice | | replica dc current against half the sense current | at most 3 % | 0.005 % tt, 0.009 % ff_cold (c719e56) |
-| injector | 8844 um2 (c719e56) | current into vout against 16 times its input at 1 MHz | at most 3 % | 0.46 % tt, 0.53 % ss_hot, 0.16 to 2.26 % over 10 samples at tt |
-| gate_driver | 212 um2 | drawn pass slice against 1.5 times the diode, 0.1 and 20 mA | at most 3 % | 0.10 % tt, 0.57 % (ff_cold, 0.1 mA) (c719e56) |
+| cell | area | row | limit | typical | worst |
+|---|---|---|---|---|---|
+| sense_slice | 441 um2 | sense current against its pass slice at 1 MHz | at most 3 % | 0.04 % | 0.12 % (ss_cold) |
+| sense_slice | | the same, 10 mismatch samples at tt | at most 6 % | 2.34 % | |
+| sense_slice | | replica dc current against half the sense current | at most 3 % | 0.004 % | 0.009 % (ff_cold) |
+| sense_slice | | the same, 10 mismatch samples at tt | at most 6 % | 4.52 % | |
+| injector | 8704 um2 | current into vout against 16 times its input at 1 MHz | at most 3 % | 0.61 % | 0.75 % (ff_hot) |
+| injector | | the same, 10 mismatch samples at tt | at most 6 % | 2.24 % | |
+| gate_driver | 212 um2 | drawn pass slice against 1.5 times the diode, 0.1 and 20 mA | at most 3 % | 0.10 % | 0.57 % (ff_cold, 0.1 mA) |
 
 | sense_slice | injector | gate_driver |
 |---|---|---|
