@@ -145,8 +145,8 @@ resolves (87.6 uV at tt and 102.2 uV at ff_hot before and after the replica).
 ### Drawn core
 
 The sense slice and the injector were redrawn for the replica DC removal. `signoff run
-signoff/moire_rail_core.toml` of commit 2dc1ad5 (the tree of this README's macro run with the
-later document and pending changes) judges each drawn cell alone, on its extracted layout, at the
+signoff/moire_rail_core.toml`, run alone on a tree whose cells, benches and configuration are
+those of commit 78462bd (the commits after it change documents and the pending list only), judges each drawn cell alone, on its extracted layout, at the
 same five corners, and ends SIGNOFF PASS. Every cell passes the kit's KLayout DRC and Magic's full
 rules with no error, and matches its schematic in LVS. It was run alone, outside `.ci/run`, which
 stopped at the macro configuration.
