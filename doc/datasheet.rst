@@ -591,10 +591,10 @@ parts, with devices on the kit's minimum pitch and 25 % added for wiring and gua
    * - output capacitor, 100 pF
      - 55 cap_mim_m3_1 units of 30 by 30 um on a 32 um pitch
      - 56,300 um2
-   * - coupling filter
-     - eight res_high_po_0p35 of 2688 um at a 1 um pitch, and the 33 pF gate capacitor (W 200 um,
-       L 19 um)
-     - 26,000 um2
+   * - replica drain reference
+     - two res_high_po_0p35 of 2688 um at a 1 um pitch, and 6.25 pF of MIM in five units of 25 by
+       25 um (replaces the coupling filter's 26,000 um2 of commit 8334297, not re-added to the total)
+     - 8,500 um2
    * - gate filter
      - four res_high_po_0p35 of 3500 um at a 1 um pitch, and 10 pF of MIM in eight units of 25 by
        25 um
@@ -628,9 +628,9 @@ commit.
 
 .. image:: plots/load_step.png
 
-About 1.3 us after the 0.1 to 20 mA ramp ends, vout shows a kick of 11 to 15 mV. A probe of the
-load_step bench at tt places it where the coupling filter's tracking window finally pulls z and f
-together, after z has run about 0.1 V above f since the start of the ramp, and then turns off.
+The plots are of run R, with the coupling filter. About 1.3 us after the 0.1 to 20 mA ramp ends
+their vout shows a kick of 11 to 15 mV, where the coupling filter's tracking window pulled z and f
+together; that window was removed with the replica DC removal, and the plots were not redrawn.
 
 .. image:: plots/wake.png
 
