@@ -61,15 +61,12 @@ def pg_fall_delay(path):
 
 
 def en_restart(path):
-    figures = wave.en_restart(path)
     table = read_table(path)
+    figures = wave.restart_figures(table)
     time = column(table, "time")
-    enable = column(table, "v(en)")
     vout = column(table, "v(vout)")
     supply = column(table, "v(vin)")
-    half = 0.5 * np.max(enable)
-    t_drop = crossing(time, enable, half, rising=False)
-    t_again = crossing(time, enable, half, after=t_drop)
+    _, t_again = wave.restart_edges(time, column(table, "v(en)"))
     t_inside = crossing(time, vout, 1.425, after=t_again)
 
     # pg waits for the window to hold, so a comparator that wakes with a stale state is read

@@ -144,17 +144,24 @@ def time_outside_window(time, vout, high, low_edge=1.425, high_edge=1.575, resol
     return np.count_nonzero(flagged & outside) * resolution
 
 
-def en_restart(path):
-    table = read_table(path)
-    time = column(table, "time")
-    enable = column(table, "v(en)")
-    vout = column(table, "v(vout)")
-    power_good = column(table, "v(pg)")
-    supply = column(table, "v(vin)")
+def restart_edges(time, enable):
+    # en falling after the first wake-up, and rising again
     half = 0.5 * np.max(enable)
     t_first = crossing(time, enable, half)
     t_drop = crossing(time, enable, half, rising=False, after=t_first)
-    t_again = crossing(time, enable, half, after=t_drop)
+    return t_drop, crossing(time, enable, half, after=t_drop)
+
+
+def en_restart(path):
+    return restart_figures(read_table(path))
+
+
+def restart_figures(table):
+    time = column(table, "time")
+    vout = column(table, "v(vout)")
+    power_good = column(table, "v(pg)")
+    supply = column(table, "v(vin)")
+    t_drop, t_again = restart_edges(time, column(table, "v(en)"))
     if np.min(vout[(time > t_drop) & (time < t_again)]) > 1.425:
         raise MeasureError("vout never left the window while en was low")
 
