@@ -13,6 +13,10 @@ ven en 0 dc {vdig}
 xdut vin 0 vout vref ibias en pg moire_rail
 iload vout 0 dc 10m
 
+* a start for Newton beside the regulating state; without it each operating point falls to the
+* pseudo-transient, which takes four times as long and ends a few uV from the dc solution
+.nodeset v(vout)=1.5
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -9,6 +9,10 @@ xdut vin 0 vout vref ibias en pg moire_rail
 vload vout load_node dc 0
 iload load_node 0 pwl(0 0.1m 4u 0.1m 5u 20m 14u 20m 15u 0.1m)
 
+* a start for Newton beside the regulating state; without it each operating point falls to the
+* pseudo-transient, which takes four times as long and ends a few uV from the dc solution
+.nodeset v(vout)=1.5
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -8,12 +8,14 @@ xfixture vsrc vin vref ibias macro_fixture
 ven en 0 dc {vdig}
 xdut vin 0 vout vref ibias en pg moire_rail
 iload vout 0 {iload}
+* a start for Newton beside the regulating state; without it each operating point falls to the
+* pseudo-transient, which takes four times as long and ends a few uV from the dc solution
+.nodeset v(vout)=1.5
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(vin) v(vout)
-op
 ac dec 20 100 100meg
 let rejection = db(v(vin)) - db(v(vout))
 meas ac psrr_1mhz_db find rejection at=1meg

@@ -16,10 +16,13 @@ iprobe 0 fb_amp dc 0 ac 0
 vprobe_a a_driver a_amp dc 0 ac 0
 iprobe_a 0 a_driver dc 0 ac 0
 
+* a start for Newton beside the regulating state; without it each operating point falls to the
+* pseudo-transient, which takes four times as long and ends a few uV from the dc solution
+.nodeset v(vout)=1.5
+
 .control
 set wr_singlescale
 save v(fb_amp) v(fb_divider) v(a_amp) v(a_driver) v(vout) i(vprobe) i(vprobe_a)
-op
 
 * feedback input
 alter @vprobe[acmag] = 1

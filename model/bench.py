@@ -8,7 +8,7 @@ import numpy as np
 
 from measure.common import MeasureError, read_vectors, run
 from model import error, noise, psrr
-from model.readers import same_frequencies, vector
+from model.readers import nodeset_lines, operating_point, same_frequencies, vector
 
 SAMPLES = 10
 NOISE_BAND = (10.0, 100e3)
@@ -75,6 +75,23 @@ def macro_rejection(folder, root):
     return float(found.group(1))
 
 
+def loop_nodesets(folder, root):
+    # the loop's operating point with its ac holds opened, kept as nodesets for the ac runs
+    block_deck(folder, "model/blocks/loop_op.sp", root)
+    voltages = operating_point(os.path.join(folder, "loop_op.raw"))
+    return nodeset_lines(voltages)
+
+
+def closed_loop(block, where):
+    # a block that fell to the pseudo-transient's open-loop state must fail, never give a
+    # figure: the injector's output sits on vout through its 1 MH, and fb on vref within
+    # a few sigma of the amplifier's offset (about 1 mV)
+    if abs(block["vinj_dc"] - block["vout_dc"]) > 1e-3 or abs(block["fb_dc"] - block["vref_dc"]) > 10e-3:
+        raise MeasureError(f"{where}: the loop block's operating point is not closed loop "
+                           f"(vout {block['vout_dc']:.4f} V, injector {block['vinj_dc']:.4f} V, "
+                           f"fb {block['fb_dc']:.4f} V, vref {block['vref_dc']:.4f} V)")
+
+
 def loop_block(folder):
     def read(name):
         path = os.path.join(folder, name)
@@ -92,8 +109,9 @@ def loop_block(folder):
         "sense_output": vector(out, "i_sense", path_out),
     }
     path_op, op = read("loop_op.dat")
-    for name in ("vout_dc", "fb_dc", "vref_dc", "gds_slice"):
+    for name in ("vout_dc", "fb_dc", "vref_dc", "vinj_dc", "gds_slice"):
         block[name] = float(vector(op, name, path_op)[0])
+    closed_loop(block, folder)
     block["conductance"] = psrr.K * block["gds_slice"]
     block["gain"] = psrr.injector_gain(block["injected_line"], block["sense_line"])
     block["line_table"], block["op_table"] = (path_line, line), (path_op, op)
@@ -121,6 +139,9 @@ def main(argv):
 
     # nominal blocks at this corner
     prepare(folder, header, netlist)
+    nodesets = loop_nodesets(folder, root)
+    with open(os.path.join(folder, "nodeset.spice"), "w") as handle:
+        handle.write(nodesets)
     block_deck(folder, "model/blocks/loop.sp", root)
     block_deck(folder, "model/blocks/output_cap.sp", root)
     macro_1mhz = macro_rejection(folder, root)
@@ -186,6 +207,8 @@ def main(argv):
     for seed in range(1, SAMPLES + 1):
         sample = os.path.join(folder, f"sample_{seed}")
         prepare(sample, sample_header(header, seed), netlist)
+        with open(os.path.join(sample, "nodeset.spice"), "w") as handle:
+            handle.write(nodesets)
         block_deck(sample, "model/blocks/loop_sample.sp", root)
         drawn = loop_block(sample)
         if not np.isclose(drawn["frequency"][0], 1e6):

@@ -4,6 +4,8 @@ import pytest
 from measure.common import MeasureError
 from model import error, noise, psrr
 from model.cancellation_yield import draw_ratios, rejection_of_ratio
+from model.bench import closed_loop
+from model.readers import nodeset_lines, operating_point
 from measure.common import read_vectors
 
 
@@ -134,3 +136,54 @@ def test_yield_rejection_of_exact_cancellation():
     nominal = {"line": 2e-3, "output": 20e-3, "capacitor": 0, "sense_line": 1e-3, "sense_output": -1e-3,
                "conductance": 1e-3}
     assert rejection_of_ratio(np.array([1.0]), nominal)[0] == pytest.approx(-20 * np.log10(1e-3 / 19e-3))
+
+
+RAW = """Title: op
+Date: today
+Plotname: Operating Point
+Flags: real
+No. Variables: 4
+No. Points: 1
+Variables:
+\t0\tv(vout)\tvoltage
+\t1\tv(m.xpass1.xm1.msky130_fd_pr__pfet_01v8#body)\tvoltage
+\t2\tvsupply#branch\tcurrent
+\t3\tv(xffrc.r)\tvoltage
+Values:
+ 0\t1.5004567090e+00
+\t1.7e+00
+\t-2.1e-02
+\t1.4990000000e+00
+"""
+
+
+def test_operating_point_keeps_node_voltages(tmp_path):
+    path = tmp_path / "loop_op.raw"
+    path.write_text(RAW)
+    voltages = operating_point(str(path))
+    assert voltages == {"vout": 1.500456709, "xffrc.r": 1.499}
+    assert nodeset_lines(voltages) == ".nodeset v(vout)=1.500456709\n.nodeset v(xffrc.r)=1.499\n"
+
+
+@pytest.mark.parametrize("text", ["", RAW.replace("No. Points: 1", "No. Points: 2"),
+                                  RAW.replace("1.4990000000e+00", "nan"), RAW.split("Values:")[0] + "Values:\n 0\t1.5\n"])
+def test_operating_point_garbled_fails(tmp_path, text):
+    path = tmp_path / "bad.raw"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        operating_point(str(path))
+
+
+def test_operating_point_missing_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        operating_point(str(tmp_path / "none.raw"))
+
+
+@pytest.mark.parametrize("vout, vinj, fb", [(1.12, 1.12, 0.56), (1.5, 0.0002, 0.75), (1.5, 1.5, 0.765)])
+def test_open_loop_block_fails(vout, vinj, fb):
+    with pytest.raises(MeasureError):
+        closed_loop({"vout_dc": vout, "vinj_dc": vinj, "fb_dc": fb, "vref_dc": 0.75}, "block")
+
+
+def test_closed_loop_block_passes():
+    closed_loop({"vout_dc": 1.5005, "vinj_dc": 1.5005, "fb_dc": 0.7502, "vref_dc": 0.75}, "block")

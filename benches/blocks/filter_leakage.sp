@@ -10,6 +10,10 @@ ven en 0 dc {vdig}
 xdut vin 0 vout vref ibias en pg moire_rail
 iload vout 0 dc {iload}
 
+* a start for Newton beside the regulating state; without it each operating point falls to the
+* pseudo-transient, which takes four times as long and ends a few uV from the dc solution
+.nodeset v(vout)=1.5
+
 .control
 save v(xdut.xcore.g) v(xdut.xcore.gf) v(vout) v(xdut.xcore.xffrc.r) v(pg)
 op

@@ -4,6 +4,8 @@ model loop block: line and output admittances, sense and injector currents, outp
 .include $ROOT/benches/fixture.spice
 .include $ROOT/spice/moire_rail.spice
 .include $ROOT/model/blocks/loop.spice
+* the loop's operating point from loop_op.sp, as a start for Newton
+.include nodeset.spice
 
 .control
 set wr_singlescale
@@ -13,9 +15,10 @@ op
 let vout_dc = v(vout)
 let fb_dc = v(fb)
 let vref_dc = v(vref)
+let vinj_dc = v(vinj)
 let gm_slice = @m.xpass1.xm1.msky130_fd_pr__pfet_01v8[gm]
 let gds_slice = @m.xpass1.xm1.msky130_fd_pr__pfet_01v8[gds]
-wrdata loop_op.dat vout_dc fb_dc vref_dc gm_slice gds_slice
+wrdata loop_op.dat vout_dc fb_dc vref_dc vinj_dc gm_slice gds_slice
 
 * line run: vin driven, vout held
 alter vsupply acmag=1
