@@ -51,7 +51,7 @@ xpg_load pg 0 0 vdig vdig pg_load_out sky130_fd_sc_hd__inv_1
 
 .control
 save v(vout) v(en) v(pg) v(scan_out) v(vdig)
-tran 0.5n 8u
+tran 2n 8u
 set wr_singlescale
 set wr_vecnames
 wrdata system.txt v(vout) v(en) v(pg) v(scan_out) v(vdig)
