@@ -1162,14 +1162,26 @@ The ``.ci/run`` of commit 78462bd read the model 49.9 dB off the transistors at 
 -11.7 dB of rejection at 1 MHz, while the other corners read 0.07 to 0.23 dB. The loop block's
 operating point failed in Newton, gmin and source stepping there and fell back to the
 pseudo-transient, which cannot move the 1 F capacitors that hold vout and the injector's output at
-ac, so the block settled at vout 1.12 V with its loop open (loop gain -1.4 dB at 10 kHz). The
-macro's own psrr bench at ss_cold also needs the pseudo-transient but has no such hold, and reads
-38.2 dB. Two scratch attempts were run at ss_cold and not kept: the holds' sources set to 1.5 V at
-dc (the block still settled off, loop gain 24.2 dB at 10 kHz), and a nodeset of the macro's
-operating point together with the holds made small for the first operating point, which placed
-vout at 1.5005 V but left each ac analysis to fall back again and a mismatch sample's operating
-point failing. Both model rows are listed in ``signoff/pending``. Why Newton fails in the block at
-ss_cold, and not before the replica, was not found.
+ac, so the block settled at vout 1.12 V with its loop open (loop gain -1.4 dB at 10 kHz). The 1 MH
+inductor from the injector's output to vout holds its current in the pseudo-transient too, and
+with the capacitors made small the injector's output still sat at 0.25 mV. Two scratch attempts
+were run at ss_cold and not kept: the holds' sources set to 1.5 V at dc (loop gain 24.2 dB at
+10 kHz), and the holds made small for the first operating point alone, which left each ac
+analysis to fall back again.
+
+The block now finds its operating point once, in its own deck, with both capacitors at 1 pF and
+the inductor at 1 nH, and the model bench writes every node voltage of it as a nodeset for the
+ac runs and the mismatch samples. Newton then converges beside it in each analysis (1.4 s against
+22 s for one operating point), vout sits at 1.5005 V, and the model reads 38.4 dB against the
+transistors' 38.2 dB at ss_cold (``signoff sim`` of the model bench on commit 938568b, 87 s
+against 926 s). A block whose injector output is more than 1 mV off vout, or whose fb is more
+than 10 mV off vref, now fails the bench. The macro's own benches had the same slow start, and
+their operating points ended a few uV off the dc solution (gf 0.11 mV off g in the filter_leakage
+bench at tt and 10 mA, 0.024 mV at the dc solution). A nodeset of vout at 1.5 V in each bench that
+starts regulating, and no operating point that an ac analysis repeats, took the psrr bench at tt
+from 25.8 s to 5.5 s an operating point, with psrr_1mhz 37.095 dB before and 37.108 dB after.
+The stability, noise, load step, release, line step and step-burst figures at tt are within 0.02
+of the ``.ci/run`` of commit 78462bd (``signoff sim`` of each bench on commit 938568b).
 
 Gate filter fault and the replica
 ---------------------------------
@@ -1177,6 +1189,8 @@ With the gate filter's capacitor on vss the sense device's gate carries the supp
 the macro read 13.0 to 17.4 dB at 1 MHz before the replica. The replica sits on the same gf, so it
 carries the same gate ripple, and the dc sink takes 32/34 of it back out of sn. The ``.ci/run`` of
 commit 78462bd read 32.7 to 35.0 dB with the fault against 36.6 to 42.3 dB without it, so the
-fault no longer makes psrr_1mhz miss, and its model fault cannot be judged while the model misses
-at ss_cold. Both stay in as listed misses in ``signoff/pending``. A row that reads the gate ripple
-on gf directly has not been added.
+fault no longer makes psrr_1mhz miss. The model follows the transistors here, and reads 35.6 dB at
+ss_hot and 33.4 dB at ss_cold with the fault (``signoff sim`` of the model bench on a patched copy
+of commit 938568b). Both stay in as listed misses in ``signoff/pending``, and the model's planted
+fault is now the replica's capacitor on vss (model 19.3 dB at ss_hot, transistors 19.1 dB). A row
+that reads the gate ripple on gf directly has not been added.
