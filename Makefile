@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-CELLS := bias error_amp gate_driver pass_slice sense_slice gate_filter wake_hold gate_window sense_servo cascode_bias vb_precharge dc_removal injector pg_comparator enable divider bleeder
+CELLS := bias error_amp gate_driver pass_slice sense_slice gate_filter wake_hold gate_window sense_servo cascode_bias vb_precharge dc_removal injector_input injector_sink injector_output injector_replica injector pg_comparator enable divider bleeder
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/moire_rail.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -14,12 +14,19 @@ all: netlists layout sequencer
 
 netlists: $(NETLISTS)
 
-# xschem can exit 0 without writing a netlist, so each one is checked for its subckt line
+# xschem can exit 0 without writing a netlist, so each one is checked for its subckt line and
+# for instances whose symbol was not found. The kit's xschemrc sets the library path, so the
+# project's own folder is appended after it is read.
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
-	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC) \
+	xschem -n -s -q -x --tcl 'append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem; set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC) \
 		-o $(abspath $(@D)) -N $*.spice $< > build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subckt for $*"; cat build/netlist/$*.log; exit 1; }
+	@! grep 'IS MISSING' $@ || { rm $@; exit 1; }
+
+# the injector's netlist holds the subcircuits of its leaves too
+INJECTOR_LEAVES := input sink output replica
+build/netlist/injector.spice: $(foreach leaf,$(INJECTOR_LEAVES),xschem/injector_$(leaf).sch xschem/injector_$(leaf).sym)
 
 layout: $(LAYOUTS:%=build/layout/%.gds)
 

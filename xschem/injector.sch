@@ -14,70 +14,36 @@ C {devices/iopin.sym} -400 160 0 0 {name=p10 lab=rc}
 C {devices/ipin.sym} -400 40 0 0 {name=p7 lab=vb}
 C {devices/ipin.sym} -400 80 0 0 {name=p8 lab=vbc}
 C {devices/ipin.sym} -400 120 0 0 {name=p9 lab=pbias}
-T {current follower} 0 -140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=6 W=2.4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l1 lab=z}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=pbias}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 lab=vin}
-C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vin}
-T {follower bias, about 1 uA from pbias, since Md carries it and Mi sixteen times it into vout at every load} 40 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 160 0 0 {name=M2 L=0.5 W=40 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 130 0 0 {name=l5 lab=z}
-C {devices/lab_pin.sym} -20 160 0 0 {name=l6 lab=vb}
-C {devices/lab_pin.sym} 20 190 0 0 {name=l7 lab=sn}
-C {devices/lab_pin.sym} 20 160 0 0 {name=l8 lab=vss}
-T {flipped follower holds sn still, wide so that sn sits above xd} 40 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 320 0 0 {name=M3 L=1 W=16 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 290 0 0 {name=l9 lab=xd}
-C {devices/lab_pin.sym} -20 320 0 0 {name=l10 lab=z}
-C {devices/lab_pin.sym} 20 350 0 0 {name=l11 lab=vss}
-C {devices/lab_pin.sym} 20 320 0 0 {name=l12 lab=vss}
-T {Md, one unit of the output mirror} 40 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 480 0 0 {name=M4 L=0.5 W=16 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 450 0 0 {name=l13 lab=sn}
-C {devices/lab_pin.sym} -20 480 0 0 {name=l14 lab=vb}
-C {devices/lab_pin.sym} 20 510 0 0 {name=l15 lab=xd}
-C {devices/lab_pin.sym} 20 480 0 0 {name=l16 lab=vss}
-T {Md cascode, one unit} 40 460 0 0 0.2 0.2 {}
-T {dc sink} 800 -140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=M5[31:0] L=1 W=16 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 820 -30 0 0 {name=l17 lab=xc}
-C {devices/lab_pin.sym} 780 0 0 0 {name=l18 lab=ro}
-C {devices/lab_pin.sym} 820 30 0 0 {name=l19 lab=vss}
-C {devices/lab_pin.sym} 820 0 0 0 {name=l20 lab=vss}
-T {Mdc, 32 units like Md, mirror the replica current from the 17 units of Mr, so Md keeps 1/17 of the sense current at dc} 840 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 160 0 0 {name=M6[31:0] L=0.5 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 820 130 0 0 {name=l21 lab=sn}
-C {devices/lab_pin.sym} 780 160 0 0 {name=l22 lab=vbc}
-C {devices/lab_pin.sym} 820 190 0 0 {name=l23 lab=xc}
-C {devices/lab_pin.sym} 820 160 0 0 {name=l24 lab=vss}
-T {Mdc cascodes, half width, gates on vbc so that no signal reaches xc} 840 140 0 0 0.2 0.2 {}
-T {output mirror, K = 16} 1600 -140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 0 0 0 {name=M7[15:0] L=1 W=16 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1620 -30 0 0 {name=l25 lab=xi}
-C {devices/lab_pin.sym} 1580 0 0 0 {name=l26 lab=z}
-C {devices/lab_pin.sym} 1620 30 0 0 {name=l27 lab=vss}
-C {devices/lab_pin.sym} 1620 0 0 0 {name=l28 lab=vss}
-T {Mi, 16 units like Md, one each for the 16 of K} 1640 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 160 0 0 {name=M8[11:0] L=0.5 W=16 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1620 130 0 0 {name=l29 lab=vout}
-C {devices/lab_pin.sym} 1580 160 0 0 {name=l30 lab=vb}
-C {devices/lab_pin.sym} 1620 190 0 0 {name=l31 lab=xi}
-C {devices/lab_pin.sym} 1620 160 0 0 {name=l32 lab=vss}
-T {Mi cascodes, 12 units, so that xi sits on xd at the injected current} 1640 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 360 0 0 {name=C1 model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1600 330 0 0 {name=l33 lab=xl}
-C {devices/lab_pin.sym} 1600 390 0 0 {name=l34 lab=vout}
-T {lead for the lag at z, since both scale with 1/gm of Md} 1640 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1600 520 0 0 {name=R1 L=8 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1600 490 0 0 {name=l35 lab=xl}
-C {devices/lab_pin.sym} 1600 550 0 0 {name=l36 lab=xd}
-C {devices/lab_pin.sym} 1580 520 0 0 {name=l37 lab=vss}
-T {8 um, about 7.6 kohm, damps the lead above 10 MHz} 1640 500 0 0 0.2 0.2 {}
-T {replica mirror} 800 340 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 480 0 0 {name=M9[16:0] L=1 W=16 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 820 450 0 0 {name=l38 lab=rc}
-C {devices/lab_pin.sym} 780 480 0 0 {name=l39 lab=ro}
-C {devices/lab_pin.sym} 820 510 0 0 {name=l40 lab=vss}
-C {devices/lab_pin.sym} 820 480 0 0 {name=l41 lab=vss}
-T {Mr, 17 units like Md for the half-width replica, drawn among the Mdc units, gates on the top of their cascodes in the cascode bias} 840 460 0 0 0.2 0.2 {}
+T {Md, the follower and the lead network} -60 -140 0 0 0.3 0.3 {}
+C {injector_input.sym} 0 0 0 0 {name=x1}
+C {devices/lab_pin.sym} 80 -60 0 1 {name=l1 lab=vin}
+C {devices/lab_pin.sym} 80 60 0 1 {name=l2 lab=vss}
+C {devices/lab_pin.sym} 80 -20 0 1 {name=l3 lab=vout}
+C {devices/lab_pin.sym} 80 0 0 1 {name=l4 lab=sn}
+C {devices/lab_pin.sym} 80 20 0 1 {name=l5 lab=z}
+C {devices/lab_pin.sym} -80 -20 0 0 {name=l6 lab=vb}
+C {devices/lab_pin.sym} -80 0 0 0 {name=l7 lab=pbias}
+T {dc sink, two halves of 16 units} 540 -140 0 0 0.3 0.3 {}
+C {injector_sink.sym} 600 0 0 0 {name=x2}
+C {devices/lab_pin.sym} 680 40 0 1 {name=l8 lab=vss}
+C {devices/lab_pin.sym} 680 -20 0 1 {name=l9 lab=sn}
+C {devices/lab_pin.sym} 680 0 0 1 {name=l10 lab=xc}
+C {devices/lab_pin.sym} 520 -20 0 0 {name=l11 lab=ro}
+C {devices/lab_pin.sym} 520 0 0 0 {name=l12 lab=vbc}
+C {injector_sink.sym} 600 240 0 0 {name=x3}
+C {devices/lab_pin.sym} 680 280 0 1 {name=l13 lab=vss}
+C {devices/lab_pin.sym} 680 220 0 1 {name=l14 lab=sn}
+C {devices/lab_pin.sym} 680 240 0 1 {name=l15 lab=xc}
+C {devices/lab_pin.sym} 520 220 0 0 {name=l16 lab=ro}
+C {devices/lab_pin.sym} 520 240 0 0 {name=l17 lab=vbc}
+T {output mirror, K = 16} 1140 -140 0 0 0.3 0.3 {}
+C {injector_output.sym} 1200 0 0 0 {name=x4}
+C {devices/lab_pin.sym} 1280 40 0 1 {name=l18 lab=vss}
+C {devices/lab_pin.sym} 1280 -20 0 1 {name=l19 lab=vout}
+C {devices/lab_pin.sym} 1120 -20 0 0 {name=l20 lab=z}
+C {devices/lab_pin.sym} 1120 0 0 0 {name=l21 lab=vb}
+T {replica mirror} 1140 160 0 0 0.3 0.3 {}
+C {injector_replica.sym} 1200 240 0 0 {name=x5}
+C {devices/lab_pin.sym} 1280 280 0 1 {name=l22 lab=vss}
+C {devices/lab_pin.sym} 1280 220 0 1 {name=l23 lab=rc}
+C {devices/lab_pin.sym} 1120 220 0 0 {name=l24 lab=ro}
