@@ -38,7 +38,11 @@ target is 24 dB of rejection at 1 MHz at every corner after extraction, and wake
 | vb_precharge | xschem | units that bring vb up within the wake state |
 | dc_removal | xschem | the replica's drain reference r (5 Mohm to Vout, 6 pF to vin), Md's cut-off detector and r's re-seat switch |
 | ffrc | SPICE | the cancellation around the drawn cells, instancing the seven leaves above |
-| injector | xschem, drawn | Md, 16 Mi, 32 dc sink and 17 replica mirror units in a common-centroid row, their cascodes, the follower and its lead network |
+| injector_input | xschem | Md and its cascode, the current follower, the flipped follower and the lead network, 6 devices |
+| injector_sink | xschem | one half of the dc sink, 16 Mdc units and their half-width cascodes, 32 devices |
+| injector_output | xschem | the output mirror, 16 Mi units and 12 cascode units, 28 devices |
+| injector_replica | xschem | the replica mirror, 17 Mr units, 17 devices |
+| injector | xschem, drawn | the four leaves above, the dc sink twice, drawn as one common-centroid row of the Md, Mi, Mdc and Mr units with their cascodes, the follower and its lead network |
 | pg_comparator | xschem | comparator with one-sided hysteresis, its output held low while en is low, two instances |
 | enable | xschem | en buffer on vin, off-state pull-ups and pull-downs, pg gate, tracking signal |
 | divider | xschem | res_high_po string, 300 kohm, taps at 0.525, 0.5 and 0.475 of Vout |
@@ -230,7 +234,7 @@ Other targets:
 
 | folder | contents |
 |---|---|
-| xschem | leaf cells, one a file, hand-written; the Makefile netlists them into build/netlist |
+| xschem | leaf cells, one a file, and the injector's sheet of leaf symbols, all hand-written; the Makefile netlists them into build/netlist |
 | layout | one Magic Tcl script for each drawn cell; `make layout` writes build/layout, `make layout-plots` the pictures in doc/layout |
 | spice | the top cell |
 | rtl | the sequencer and its d_cosim wrapper |
