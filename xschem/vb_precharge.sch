@@ -20,6 +20,11 @@ T {sixteen units like M12, about 32 uA, off with pbias while en is low} 40 -20 0
 C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=M75[15:0] L=4 W=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 450 0 0 {name=l350 lab=vbd}
 C {devices/lab_pin.sym} -20 480 0 0 {name=l351 lab=vb}
-C {devices/lab_pin.sym} 20 510 0 0 {name=l352 lab=vss}
+C {devices/lab_pin.sym} 20 510 0 0 {name=l352 lab=vbq}
 C {devices/lab_pin.sym} 20 480 0 0 {name=l353 lab=vss}
 T {sixteen units like M13, so vb settles during wake-up where it stays after} 40 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 640 0 0 {name=R7[15:0] L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 610 0 0 {name=l358 lab=vbq}
+C {devices/lab_pin.sym} 0 670 0 0 {name=l359 lab=vss}
+C {devices/lab_pin.sym} -20 640 0 0 {name=l360 lab=vss}
+T {sixteen units like R6 in parallel under the units like M13, so that the precharge sees the same lift} 40 620 0 0 0.2 0.2 {}
