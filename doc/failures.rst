@@ -1034,9 +1034,87 @@ ss_hot z swings from 0.61 to 0.86 V with the 20 mVpp ripple, while xd sits near 
 0.877 V, so Md and Mi run in triode at the ripple peaks and the injector clips. The steady 1 MHz
 rejection at 20 mA and ss_hot is 25.8 dB in the psrr bench, whose small signal does not clip.
 Md needs its 1/17 share for the ripple peak and the replica's mismatch (about 3 % each at 20 mA),
-so the headroom must come from the injector (a higher vb with the second sense cascode's gate
-raised to match, or wider Md and Mi units), which was not tried. The row is listed in
-``signoff/pending`` with these three attempts.
+so the headroom must come from the injector's cascode bias.
+
+vb is now one gate-source voltage of M13 above vbs, the top of a 30 um res_high_po (R6) that
+carries M13's current, and the second sense cascode M16 has its gate on vbs instead of vss, so
+that sn keeps its headroom under the raised vb. The sixteen precharge diodes have sixteen such
+resistors in parallel under them, so vb still settles within the wake state where it stays
+after. The two nfet switches that join vb to vbd and vbc while trk is high have pfets beside
+them, because with their gates on vin they conduct little once vb nears 1 V at the slow corners.
+In the wake step at 20 mA and ss_hot, vb rises from 0.880 to 0.943 V (52 mV on R6, the rest from
+M13's body effect) and xd from 0.21 to 0.27 V on average. z then swings from 0.60 to 0.76 V.
+
+The figures below are from commit 938568b (before) and commit 6ba58d7 (after), each from
+``signoff sim signoff/moire_rail.toml BENCH --corner CORNER`` with the schematic and the drawn
+core extracted. The sense drain ripple at ss_cold before is from a scratch copy of the after run
+with the cells of commit 938568b.
+
+================================================  ==========  ==========
+figure                                            before      after
+================================================  ==========  ==========
+wake step rejection, tt (dB)                      38.73       38.74
+wake step rejection, ss_cold (dB)                 35.55       37.01
+wake step rejection, ss_hot (dB)                  18.02       27.36
+wake step rejection, ff_cold (dB)                 38.75       38.78
+wake step rejection, ff_hot (dB)                  38.23       38.39
+psrr_1mhz at 10 mA, ss_hot (dB)                   41.68       41.99
+psrr_1mhz at 10 mA, ss_cold (dB)                  38.17       38.21
+psrr_1mhz_mismatch, worst of 20, ss_hot (dB)      37.59       37.20
+psrr_1mhz_mismatch, worst of 20, ss_cold (dB)     36.21       36.31
+1 MHz rejection at 20 mA, ss_hot (dB)             24.08       29.16
+1 MHz rejection at 20 mA, ss_cold (dB)            36.53       38.18
+sense drain ripple, ff_hot (%)                    0.468       0.543
+sense drain ripple, ss_cold (%)                   0.349       0.347
+sense servo margin, ff_hot, 0.1 mA (deg)          51.6        51.6
+sense servo margin, ff_hot, 10 mA (deg)           93.6        67.5
+replica servo margin, ff_hot, worst (deg)         65.4        65.4
+dropout, ss_hot (mV)                              181.5       181.5
+undershoot, ss_hot (mV)                           73.5        73.4
+overshoot, ss_hot (mV)                            81.0        81.0
+wake-up, ss_cold (us)                             1.588       1.589
+burst rejection, ss_hot, worst of four (dB)       41.60       42.46
+================================================  ==========  ==========
+
+Every row above is still met, and the wake_step row is met at all five corners. Some figures are
+weaker, though. Besides the mismatch worst at ss_hot and the sense servo at 10 mA in the table, two
+misses of the crossing ff_hot_lowvin grow. Its sense drain ripple goes from 1.06 to 1.23 %, and the
+sense servo's margin at 10 mA from 49.4 to 47.3 degrees (``signoff sim
+crossings/moire_rail_crossings.toml sense_drain --corner ff_hot_lowvin``, and the same for servo,
+the before figures from scratch copies with the cells of commit 938568b). Once M16 leaves triode at
+the fast hot corners, sn swings about twice as far at 1 MHz (69 against 145 % of vin at 10 mA and
+ff_hot with a 0.17 V lift), and the short cascode passes more of that to so. The rejection at 20 mA
+and ss_hot now has its minimum of -1.72 dB at 7.9 MHz, against -0.66 dB at 45 MHz before, since the
+injector's larger gain over-cancels between 5 and 10 MHz, and at 20 mA and ss_cold the minimum goes
+from -1.83 to -2.49 dB. The worst psrr_floor figure, at ff_cold and 20 mA, moves from -4.83 to -4.85
+dB (the after figure from ``signoff sim ... psrr --corner ff_cold --at iload=0.02``, the before
+figure from a scratch copy of it). The core injector bench still holds vb at the macro's values of
+commit 0a3f84f, now 50 to 70 mV under the macro's vb, and it was not run again.
+
+Other settings were run with ``signoff sim`` or in scratch copies of the same decks, with ngspice
+started as signoff starts it. Each scratch setting also had a 1.8 pF MIM capacitor from vbs to vss,
+which moved no figure by more than 0.05 dB or 0.01 % and was left out of the commit.
+
+==========================================  ============  ==================  ================
+setting                                     wake step,    sense drain,        sense drain,
+                                            ss_hot (dB)   ss_cold (%)         ff_hot_lowvin (%)
+==========================================  ============  ==================  ================
+0.15 V source in place of R6 and R7         30.6
+R6 100 um (0.17 V)                          30.5          17.2 (false point)  1.31
+R6 100 um, M16's gate on vss                              4.49 (false point)  1.81
+R6 100 um, M16 0.3 um by 576 um             30.6                              1.02
+R6 50 um                                                  6.78 (false point)  1.32
+R6 30 um, commit 6ba58d7                    27.4          0.35                1.23
+R6 20 um                                                  0.35                1.17
+==========================================  ============  ==================  ================
+
+With R6 at 50 um or more the sense_drain bench at ss_cold lands on the false operating point
+described in the crossings document. Its integrator sits past the clamp, vload carries 39 mA instead
+of 10 mA and both servos' cascode gates sit at the bottom of their range, so the row would miss
+there. The 100 um run of the row itself read 30.5 dB with ``signoff sim`` and met the wake step row
+at the other four corners. A longer M16 brought ff_hot_lowvin under its old figure, but it raised so
+by about 0.1 V, and in the wake step at ss_cold that put the sense cascode M3 in triode with so at
+1.35 V. 30 um keeps 3.4 dB over the row at ss_hot and stays clear of the false point.
 
 Soft release of the replica reference
 -------------------------------------
