@@ -12,9 +12,9 @@ rbias nbias 0 1meg
 cbias nbias 0 0.2p
 xbias vin 0 nbias pbias ncas pcas bias
 
-* cascode gates at the operating point of the macro at 10 mA, corner by corner (psrr bench,
-* schematic, commit 0a3f84f), where vbc is vb filtered
-bvb vb 0 v='vdd < 1.8 ? (temper < 50 ? 0.908 : 0.877) : (vdd > 1.9 ? (temper < 50 ? 0.858 : 0.826) : 0.867)'
+* cascode gates at the operating point of the macro at 10 mA, corner by corner (filter_leakage
+* bench, extracted core, commit cd24743), where vbc is vb filtered
+bvb vb 0 v='vdd < 1.8 ? (temper < 50 ? 0.970 : 0.941) : (vdd > 1.9 ? (temper < 50 ? 0.914 : 0.883) : 0.927)'
 vvbc vbc vb 0
 
 * the sense current of the slice at iload, with a unit ac test current, and the replica's

@@ -27,10 +27,11 @@ vslice voutcell vout 0
 ecg cg 0 vol='0.65 + 1000 * (v(vout) - v(sx))'
 ecr cr 0 vol='0.65 + 1000 * (v(vout) - v(rx))'
 
-* cascode drains near their voltages in the macro, the sense and replica currents read on
-* vsense and vreplica
-vso so 0 dc 0.8
-vro ro 0 dc 0.45
+* cascode drains at their voltages in the macro at 10 mA, corner by corner (filter_leakage
+* bench, extracted core, commit cd24743), the sense and replica currents read on vsense and
+* vreplica
+bso so 0 v='vdd < 1.8 ? (temper < 50 ? 1.078 : 0.791) : (vdd > 1.9 ? (temper < 50 ? 0.958 : 0.671) : 0.902)'
+bro ro 0 v='vdd < 1.8 ? (temper < 50 ? 0.614 : 0.537) : (vdd > 1.9 ? (temper < 50 ? 0.571 : 0.492) : 0.558)'
 vsense socell so 0
 vreplica rocell ro 0
 xsense vin g gf voutcell sx cg socell rx cr rocell sense_slice
