@@ -1088,8 +1088,11 @@ and ss_hot now has its minimum of -1.72 dB at 7.9 MHz, against -0.66 dB at 45 MH
 injector's larger gain over-cancels between 5 and 10 MHz, and at 20 mA and ss_cold the minimum goes
 from -1.83 to -2.49 dB. The worst psrr_floor figure, at ff_cold and 20 mA, moves from -4.83 to -4.85
 dB (the after figure from ``signoff sim ... psrr --corner ff_cold --at iload=0.02``, the before
-figure from a scratch copy of it). The core injector bench still holds vb at the macro's values of
-commit 0a3f84f, now 50 to 70 mV under the macro's vb, and it was not run again.
+figure from a scratch copy of it). The core injector bench then held vb at the macro's values of
+commit 0a3f84f, 50 to 70 mV under the new vb, and the core sense bench held so at 0.8 V against
+0.67 to 1.08 V in the macro. Both now take vb, so and ro from the macro's operating point at 10 mA
+at each corner (filter_leakage bench, commit cd24743), and read 0.60 % injector gain error and
+0.045 % sense ratio error at tt (``signoff sim signoff/moire_rail_core.toml`` of each bench).
 
 Other settings were run with ``signoff sim`` or in scratch copies of the same decks, with ngspice
 started as signoff starts it. Each scratch setting also had a 1.8 pF MIM capacitor from vbs to vss,
