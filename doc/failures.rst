@@ -1237,6 +1237,21 @@ off=1u,20u``) it reads 0 ns in all ten cases, and 32.3 to 38.2 ns with the fault
 At ff_hot after 20 us it reads 0 ns with the fault as well, because leakage has cleared the
 comparators' state by then.
 
+Integrator of the block benches after the lift of vb
+-----------------------------------------------------
+The ``.ci/run`` of commit f540042 read the sense drain ripple at 3.11 % and the replica's Vsd
+ripple at 1.23 % at tt, with 4029 uA in the sense device against about 685 uA. With vb lifted,
+the sense_drain bench's operating point failed in Newton, gmin and source stepping at tt and fell
+to the pseudo-transient, which cannot move the 1 F capacitor of the bench's vsg integrator, and
+left vsg at 909 V (on its clamp) with 55 mA in the load. The servo bench had the same false point
+at tt and at ff_cold and 0.1 mA, which read as margins (73.7 and 78.8 degrees) and passed. A
+nodeset of vsg at 1 V mended tt and broke ff_cold. Both benches now find the first operating
+point with the integrator's capacitor at 1 pF, which the pseudo-transient can move, and then pin
+vsg at that value for the operating point of every ac analysis. The sense drain ripple then reads
+0.29 to 0.93 % and the servo margins 60.2 to 78.3 degrees over the five corners (``signoff sim``
+of each bench at each corner, commit f540042 with the change), with 679 to 697 uA in the sense
+device at every corner.
+
 Model loop block at ss_cold
 ---------------------------
 The ``.ci/run`` of commit 78462bd read the model 49.9 dB off the transistors at ss_cold, with

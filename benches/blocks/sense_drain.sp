@@ -42,6 +42,10 @@ vgtest gtest 0 dc 0 ac 0
 gsg 0 vsg cur='iload - i(vload)'
 csg vsg 0 1
 rsg vsg 0 1meg
+* after the first operating point vsg is pinned at its value there, so that the operating
+* point of each ac analysis has no integrator to settle
+vpin pin 0 dc 0
+rpin vsg pin 1e12
 
 * output held by the bench, injector current read on vinjector
 vload vout 0 dc 1.5
@@ -58,7 +62,10 @@ xffrc vin 0 voutcell g gf sx cg so rx cr ro rc nbias pbias trk trk_b sn z vb vbc
 xinjector vin 0 voutcell sn z ro rc vb vbc pbias injector
 
 .control
-save v(vin) v(vout) v(sx) v(rx) v(xffrc.r) v(g) v(gf) i(vslices) i(vinjector) i(vsense) i(vreplica) i(vload)
+save v(vin) v(vout) v(sx) v(rx) v(xffrc.r) v(g) v(gf) v(vsg) i(vslices) i(vinjector) i(vsense) i(vreplica) i(vload)
+* 1 pF for the first operating point: where Newton fails, the pseudo-transient cannot move
+* 1 F, and left vsg at 909 V at tt, with 55 mA in vload, once vb was lifted
+alter csg = 1e-12
 op
 let offset = 1000 * (v(sx) - v(vout))
 let bias = 1e6 * i(vinjector)
@@ -70,6 +77,11 @@ echo "replica_drain_dc_mv = $&replica_offset"
 echo "replica_share = $&replica_share"
 echo "injector_bias_ua = $&bias"
 echo "sense_current_ua = $&sense"
+
+let vsg_dc = v(vsg)
+alter vpin dc = $&vsg_dc
+alter rpin = 1e-3
+alter csg = 1
 
 ac lin 1 1meg 1meg
 let drain = 100 * mag((v(sx) - v(vout)) / v(vin))

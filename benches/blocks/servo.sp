@@ -38,6 +38,10 @@ egate g 0 vol='v(vin) - min(max(v(vsg), 0.2), 1.8)'
 gsg 0 vsg cur='iload - i(vload)'
 csg vsg 0 1
 rsg vsg 0 1meg
+* after the first operating point vsg is pinned at its value there, so that the operating
+* point of each ac analysis has no integrator to settle
+vpin pin 0 dc 0
+rpin vsg pin 1e12
 vload vout 0 dc 1.5
 
 vtrk trk 0 0
@@ -56,8 +60,14 @@ vprober rxservo rx dc 0 ac 0
 iprober 0 rx dc 0 ac 0
 
 .control
-save v(sx) v(sxservo) i(vprobe) v(rx) v(rxservo) i(vprober)
+save v(sx) v(sxservo) i(vprobe) v(rx) v(rxservo) i(vprober) v(vsg)
+* 1 pF for the first operating point, since the pseudo-transient cannot move 1 F
+alter csg = 1e-12
 op
+let vsg_dc = v(vsg)
+alter vpin dc = $&vsg_dc
+alter rpin = 1e-3
+alter csg = 1
 ac dec 40 1k 1g
 let tv = -v(sx) / v(sxservo)
 
