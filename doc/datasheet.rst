@@ -362,14 +362,15 @@ The project adds rows of its own from the design review. All come from run R, ex
 Every open row is listed in ``signoff/pending`` with its reason and attempts. The coupling filter
 and its window rows were removed with the replica DC removal.
 
-The replica DC removal and the qualified pg came after run R. The ``.ci/run`` of commit 78462bd
-(extracted core) gives, for the rows that they changed or added: burst 37.2 dB at tt and 36.6 dB
-at worst (ff_cold) over four ripple phases; the release rows 29.6 and 29.1 dB at worst (ss_hot);
-the line step rows 37.0 and 36.4 dB at worst; the wake step 38.7 dB at tt and 18.0 dB at ss_hot
-(open); the replica's Vsd ripple 0.48 to 0.62 % of vin; the replica servo 62.9 degrees at worst;
-one pg edge and no time outside the window on wake-up at 0.1, 10 and 20 mA; dropout 181.5 mV;
-quiescent current 156 uA; undershoot 74 mV and overshoot 81 mV at worst (ss_hot); phase margin
-52.2 degrees at worst (ff_cold, 0.1 mA). The README's results table lists every row of that run.
+The replica DC removal, the qualified pg and the lift of vb came after run R. The ``.ci/run`` of
+commit 105e9f4 (extracted core, 25 min 4 s on 8 cores) gives, for the rows that they changed or
+added: burst 37.2 dB at tt and 36.6 dB at worst (ff_cold) over four ripple phases; the release
+rows 29.3 and 29.0 dB at worst (ss_hot); the line step rows 37.1 and 36.4 dB at worst; the wake
+step 38.7 dB at tt and 27.4 dB at worst (ss_hot); the replica's Vsd ripple 0.48 to 0.62 % of vin;
+the replica servo 62.9 degrees at worst; one pg edge and no time outside the window on wake-up at
+0.1, 10 and 20 mA; dropout 181.5 mV; quiescent current 156 uA; undershoot 73 mV and overshoot 81
+mV at worst (ss_hot); phase margin 52.7 degrees at worst (ff_cold, 0.1 mA); the model within
+1.07 dB of the transistors (ss_hot). The README's results table lists every row of that run.
 
 Wake-up peak, off state and pg delay
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

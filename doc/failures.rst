@@ -1119,6 +1119,11 @@ at the other four corners. A longer M16 brought ff_hot_lowvin under its old figu
 by about 0.1 V, and in the wake step at ss_cold that put the sense cascode M3 in triode with so at
 1.35 V. 30 um keeps 3.4 dB over the row at ss_hot and stays clear of the false point.
 
+The ``.ci/run`` of commit 105e9f4 read the open phase_margin_inner row at 20 mA at 40.0 degrees
+(ss_cold) and 49.3 degrees (ss_hot), against 55.8 and 74.1 degrees in that of commit 78462bd, so
+every point of that row is now under 50 degrees. The same run also started the macro benches'
+operating points from a nodeset, and the two changes were not run apart.
+
 Soft release of the replica reference
 -------------------------------------
 A hard release of r at the end of the hold leaves r wherever the ripple had it, since the switch
@@ -1277,7 +1282,9 @@ bench at tt and 10 mA, 0.024 mV at the dc solution). A nodeset of vout at 1.5 V 
 starts regulating, and no operating point that an ac analysis repeats, took the psrr bench at tt
 from 25.8 s to 5.5 s an operating point, with psrr_1mhz 37.095 dB before and 37.108 dB after.
 The stability, noise, load step, release, line step and step-burst figures at tt are within 0.02
-of the ``.ci/run`` of commit 78462bd (``signoff sim`` of each bench on commit 938568b).
+of the ``.ci/run`` of commit 78462bd (``signoff sim`` of each bench on commit 938568b). With
+the model and the system bench also shortened, the ``.ci/run`` of commit 105e9f4 took 25 min 4 s on
+8 cores, against 58 min 42 s for that of commit 78462bd.
 
 Gate filter fault and the replica
 ---------------------------------

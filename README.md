@@ -34,7 +34,7 @@ target is 24 dB of rejection at 1 MHz at every corner after extraction, and wake
 | wake_hold | xschem | settle, the wake state held about 1 us longer |
 | gate_window | xschem | window that pulls gf onto g when they part by 30 to 50 mV |
 | sense_servo | xschem | regulated-cascode servo of a sense drain, used for the sense device and for the replica |
-| cascode_bias | xschem | vb and vbc, the second sense cascode, and the cascodes of the replica mirror |
+| cascode_bias | xschem | vb and vbc, lifted by a resistor under their diode for the injector's headroom, the second sense cascode with its gate on that lift, and the cascodes of the replica mirror |
 | vb_precharge | xschem | units that bring vb up within the wake state |
 | dc_removal | xschem | the replica's drain reference r (5 Mohm to Vout, 6 pF to vin), Md's cut-off detector and r's re-seat switch |
 | ffrc | SPICE | the cancellation around the drawn cells, instancing the seven leaves above |
@@ -80,89 +80,87 @@ operating point: the wake state, held at any level, leaves Vout inside the windo
 
 ## Results
 
-The figures below come from one `signoff run signoff/moire_rail.toml` of commit 78462bd, run by
-`.ci/run` on a clean clone with an empty HOME, at the five corners of the specification: tt
-(1.85 V, 27 C), ss at 1.75 V at -40 and 125 C, ff at 1.95 V at -40 and 125 C. The sense slice, the
-injector and the gate driver are simulated from their extracted layouts and every other cell from
-its schematic. That run ended SIGNOFF FAIL: the model's loop block found a false operating point at
-ss_cold, and the gate filter fault no longer moves the 1 MHz row. Both are now listed in
-`signoff/pending`, and `.ci/run` stopped there, so the drawn core's configuration and the project's
-tests did not run in it. Each cell gives the typical figure, then the worst over corners with its
-corner. Open rows are listed with their reasons in `signoff/pending`.
+The figures below come from one `signoff run signoff/moire_rail.toml` of commit 105e9f4, run by
+`.ci/run` on a clean clone with an empty HOME and nothing beside it, at the five corners of the
+specification: tt (1.85 V, 27 C), ss at 1.75 V at -40 and 125 C, ff at 1.95 V at -40 and 125 C.
+The sense slice, the injector and the gate driver are simulated from their extracted layouts and
+every other cell from its schematic. That run ended SIGNOFF OPEN, with the three loop rows and the
+two gate filter faults below listed in `signoff/pending`, and `.ci/run` passed in 25 min 4 s on 8
+cores. Each cell gives the typical figure, then the worst over corners with its corner. Where a row
+is judged at several loads or samples, the typical figure is the worst of them at tt.
 
 | row | limit | typical, worst | status |
 |---|---|---|---|
-| function (tt and every corner): output error after pg | at most 5 % | 1.86 %, 2.09 % (ss_hot) | met |
-| count against the power-good delay | at most 1 clock | 0.25, 0.47 (ff_hot) | met |
+| function (tt and every corner): output error after pg | at most 5 % | 1.86 %, 2.08 % (ss_hot) | met |
+| count against the power-good delay | at most 1 clock | 0.24, 0.47 (ff_hot) | met |
 | wake-up, en to Vout within 1 %, 10 mA | at most 3 us | 1.47 us, 1.94 us (ss_hot) | met |
 | PSRR at 1 MHz, 10 mA | at least 24 dB | 37.1 dB, 36.6 dB (ff_cold) | met |
-| PSRR at 1 MHz, 20 mismatch samples at each corner | at least 24 dB | 37.3 dB, 35.9 dB (ff_cold, sample 8) | met |
-| PSRR at 10 kHz, 10 mA | at least 45 dB | 73.4 dB, 66.4 dB (ss_cold) | met |
-| undershoot, 0.1 to 20 mA in 1 us | at most 150 mV | 45 mV, 74 mV (ss_hot) | met |
-| phase margin at 0.1, 1 and 20 mA | at least 50 deg | 59.4 deg, 52.2 deg (ff_cold, 0.1 mA) | met |
+| PSRR at 1 MHz, 20 mismatch samples at each corner | at least 24 dB | 36.5 dB, 36.1 dB (ff_cold, sample 17) | met |
+| PSRR at 10 kHz, 10 mA | at least 45 dB | 73.4 dB, 66.5 dB (ss_cold) | met |
+| undershoot, 0.1 to 20 mA in 1 us | at most 150 mV | 46 mV, 73 mV (ss_hot) | met |
+| phase margin at 0.1, 1 and 20 mA | at least 50 deg | 60.0 deg, 52.7 deg (ff_cold, 0.1 mA) | met |
 | dropout at 20 mA, ss_hot only | at most 200 mV | 181.5 mV | met |
 | quiescent current, no load, tt only | at most 200 uA | 156 uA | met |
-| start-up, Vin ramp with en high, error 10 us later | at most 1 % | 0.05 %, 0.13 % (ff_hot) | met |
-| model PSRR against the transistors | at most 3 dB | 0.23 dB, 49.9 dB (ss_cold) | open |
+| start-up, Vin ramp with en high, error 10 us later | at most 1 % | 0.04 %, 0.13 % (ff_hot) | met |
+| model PSRR against the transistors | at most 3 dB | 0.23 dB, 1.07 dB (ss_hot) | met |
 | sequencer bench failures, outputs unknown after reset | 0 | 0, 0 (RTL) | met |
 | sequencer setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 13.92 ns, 0.193 ns (routed) | met |
 | sequencer routing and antenna violations | 0 | 0 (routed) | met |
 | stretch: PSRR at 1 MHz, typical, extracted | at least 34 dB | 37.1 dB | met |
 | stretch: output noise, 10 Hz to 100 kHz, .noise estimate | at most 80 uV | 87.6 uV, 102 uV (ff_hot) | missed |
 | burst PSRR, 3 to 8 us after en, four ripple phases | at least 24 dB | 37.2 dB, 36.6 dB (ff_cold) | met |
-| PSRR after a 0.1 to 10 mA step with pg high | at least 24 dB | 40.0 dB, 31.8 dB (ss_hot) | met |
-| PSRR after a 20 to 10 mA release, 1 us edge, 3 to 8 and 50 to 55 us after, four phases | at least 24 dB | 34.3 dB, 29.6 dB (ss_hot) | met |
-| PSRR after a 100 us ramp from 20 to 10 mA, the same windows, four phases | at least 24 dB | 33.9 dB, 29.1 dB (ss_hot) | met |
-| PSRR after a 50 mV line step down, 3 to 8 and 50 to 55 us after | at least 24 dB | 37.0 dB, 37.0 dB (tt) | met |
+| PSRR after a 0.1 to 10 mA step with pg high | at least 24 dB | 40.0 dB, 31.7 dB (ss_hot) | met |
+| PSRR after a 20 to 10 mA release, 1 us edge, 3 to 8 and 50 to 55 us after, four phases | at least 24 dB | 34.1 dB, 29.3 dB (ss_hot) | met |
+| PSRR after a 100 us ramp from 20 to 10 mA, the same windows, four phases | at least 24 dB | 33.9 dB, 29.0 dB (ss_hot) | met |
+| PSRR after a 50 mV line step down, 3 to 8 and 50 to 55 us after | at least 24 dB | 37.1 dB, 37.1 dB (ff_cold) | met |
 | PSRR after the 50 mV line step up, the same windows | at least 24 dB | 36.7 dB, 36.4 dB (ff_cold) | met |
-| PSRR 3 to 8 us after en with a 0.1 to 20 mA step 0.8 us after en | at least 24 dB | 38.7 dB, 18.0 dB (ss_hot) | open |
-| overshoot, 20 to 0.1 mA in 1 us | at most 150 mV | 56 mV, 81 mV (ss_hot) | met |
+| PSRR 3 to 8 us after en with a 0.1 to 20 mA step 0.8 us after en | at least 24 dB | 38.7 dB, 27.4 dB (ss_hot) | met |
+| overshoot, 20 to 0.1 mA in 1 us | at most 150 mV | 55 mV, 81 mV (ss_hot) | met |
 | load-step edges during which pg falls | none | 0 | met |
 | pg rising edges on wake-up at 0.1, 10 and 20 mA | exactly 1 | 1, 1 | met |
 | time pg is high with Vout outside the window on wake-up at 0.1, 10 and 20 mA | 0 ns | 0 ns, 0 ns | met |
 | time pg is high with Vout outside the window, en low for 1 and 20 us, then high | 0 ns | 0 ns, 0 ns | met |
 | time both comparators read the window before Vout reaches it, after en rises again | 0 ns | 0 ns, 0 ns | met |
-| second wake-up after en low for 1 and 20 us | at most 3 us | 1.36 us, 1.90 us (ss_hot, 20 us) | met |
+| second wake-up after en low for 1 and 20 us | at most 3 us | 1.37 us, 1.89 us (ss_hot, 20 us) | met |
 | lower pg edge, falling, against 1.425 V | within 1.5 % of Vout | 0.33 %, 0.35 % (ff_hot) | met |
 | upper pg edge, rising, against 1.575 V | within 1.5 % of Vout | 0.14 %, 0.16 % (ff_cold) | met |
 | hysteresis of the lower and upper pg edges | 0.5 to 2 % of Vout | 1.06 % and 1.17 %, 0.93 % and 1.02 % (ff_cold) | met |
 | pg edges, 20 mismatch samples at each corner | within 1.5 % of Vout | 0.15 % (lower), 0.76 % (lower, ss_hot) | met |
 | pg hysteresis, 20 mismatch samples at each corner | 0.5 to 2 % of Vout | 1.07 %, 0.89 % (lower, ff_cold) | met |
-| phase margin at the driver input | at least 50 deg | 35.6 deg (0.1 mA), 22.5 deg (ff_cold, 20 mA) | open |
-| lowest PSRR, 100 Hz to 100 MHz, 0.1, 10 and 20 mA | at least 0 dB | 10.0 dB (0.1 mA), -4.8 dB (ff_cold, 20 mA) | open |
-| ripple at the Cc node, 1 MHz | at most 1 % | 2.25 %, 3.63 % (ss_hot) | open |
-| sense drain ripple, 1 MHz | at most 1 % | 0.31 %, 0.91 % (ss_hot) | met |
-| sense drain servo phase margin, 10 mA | at least 50 deg | 71.3 deg, 71.1 deg (ss_cold) | met |
+| phase margin at the driver input | at least 50 deg | 34.4 deg (1 mA), 22.4 deg (ff_cold, 20 mA) | open |
+| lowest PSRR, 100 Hz to 100 MHz, 0.1, 10 and 20 mA | at least 0 dB | -2.5 dB (20 mA), -4.9 dB (ff_cold, 20 mA) | open |
+| ripple at the Cc node, 1 MHz | at most 1 % | 2.25 %, 3.64 % (ss_hot) | open |
+| sense drain ripple, 1 MHz | at most 1 % | 0.31 %, 0.93 % (ss_hot) | met |
+| sense drain servo phase margin, 10 mA | at least 50 deg | 71.3 deg, 60.2 deg (ss_hot) | met |
 | replica Vsd ripple, 1 MHz | at most 1 % | 0.48 %, 0.62 % (ss_cold) | met |
 | replica servo phase margin, 0.1 and 10 mA | at least 50 deg | 62.9 deg, 62.9 deg (tt, 0.1 mA) | met |
 | Cc path phase at 10 MHz | at least 90 deg | 139 deg, 134 deg (ss_hot) | met |
-| filter offset, gf against g, 0.1 and 10 mA | at most 1 mV | 0.01 mV, 0.21 mV (ss_hot) | met |
-| model PSRR at 1 MHz, 10 mA | at least 24 dB | 37.3 dB, -11.7 dB (ss_cold) | open |
+| filter offset, gf against g, 0.1 and 10 mA | at most 1 mV | 0.21 mV (0.1 mA), 0.21 mV (ss_hot, 0.1 mA) | met |
+| model PSRR at 1 MHz, 10 mA | at least 24 dB | 37.3 dB, 36.6 dB (ff_cold) | met |
 
 The rows above the stretch rows are the specification's, and the rest are the project's own,
-from the design review. The wake-step row at ss_hot is set by the injector's headroom at 20 mA,
-where the ripple drives Md and Mi into triode, and the model rows at ss_cold by the false operating
-point of the model's loop block; both are described in the design failure notes. The noise is set
-by the error amplifier's output mirror; the ripple cancellation adds nothing that the noise bench
-resolves (87.6 uV at tt and 102.2 uV at ff_hot before and after the replica).
+from the design review. The noise is set by the error amplifier's output mirror; the ripple
+cancellation adds nothing that the noise bench resolves (87.6 uV at tt and 102.2 uV at ff_hot
+before and after the replica). The planted faults of the replica's capacitor are caught by the
+1 MHz row (19.1 dB at ss_hot) and by the model's (19.3 dB), and the gate filter's capacitor on vss
+is no longer caught by either (listed in `signoff/pending`, see the design failure notes).
 
 ### Drawn core
 
-The sense slice and the injector were redrawn for the replica DC removal. `signoff run
-signoff/moire_rail_core.toml`, run alone on a tree whose cells, benches and configuration are
-those of commit 78462bd (the commits after it change documents and the pending list only), judges each drawn cell alone, on its extracted layout, at the
-same five corners, and ends SIGNOFF PASS. Every cell passes the kit's KLayout DRC and Magic's full
-rules with no error, and matches its schematic in LVS. It was run alone, outside `.ci/run`, which
-stopped at the macro configuration.
+`signoff run signoff/moire_rail_core.toml`, in the same `.ci/run` of commit 105e9f4, judges each
+drawn cell alone, on its extracted layout, at the same five corners, and ends SIGNOFF PASS. Every
+cell passes the kit's KLayout DRC and Magic's full rules with no error, and matches its schematic
+in LVS (the injector's 115 devices against its four leaves). The core benches hold the cascode
+gates and drains at the macro's voltages at 10 mA, corner by corner.
 
 | cell | area | row | limit | typical | worst |
 |---|---|---|---|---|---|
-| sense_slice | 441 um2 | sense current against its pass slice at 1 MHz | at most 3 % | 0.04 % | 0.12 % (ss_cold) |
-| sense_slice | | the same, 10 mismatch samples at tt | at most 6 % | 2.34 % | |
-| sense_slice | | replica dc current against half the sense current | at most 3 % | 0.004 % | 0.009 % (ff_cold) |
+| sense_slice | 441 um2 | sense current against its pass slice at 1 MHz | at most 3 % | 0.04 % | 0.14 % (ss_cold) |
+| sense_slice | | the same, 10 mismatch samples at tt | at most 6 % | 2.33 % | |
+| sense_slice | | replica dc current against half the sense current | at most 3 % | 0.004 % | 0.010 % (ff_cold) |
 | sense_slice | | the same, 10 mismatch samples at tt | at most 6 % | 4.52 % | |
-| injector | 8704 um2 | current into vout against 16 times its input at 1 MHz | at most 3 % | 0.61 % | 0.75 % (ff_hot) |
-| injector | | the same, 10 mismatch samples at tt | at most 6 % | 2.24 % | |
+| injector | 8704 um2 | current into vout against 16 times its input at 1 MHz | at most 3 % | 0.60 % | 0.70 % (ss_cold) |
+| injector | | the same, 10 mismatch samples at tt | at most 6 % | 2.35 % | |
 | gate_driver | 212 um2 | drawn pass slice against 1.5 times the diode, 0.1 and 20 mA | at most 3 % | 0.10 % | 0.57 % (ff_cold, 0.1 mA) |
 
 | sense_slice | injector | gate_driver |
