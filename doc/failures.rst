@@ -1278,7 +1278,7 @@ transistors' 38.2 dB at ss_cold (``signoff sim`` of the model bench on commit 93
 against 926 s). A block whose injector output is more than 1 mV off vout, or whose fb is more
 than 10 mV off vref, now fails the bench. The macro's own benches had the same slow start, and
 their operating points ended a few uV off the dc solution (gf 0.11 mV off g in the filter_leakage
-bench at tt and 10 mA, 0.024 mV at the dc solution). A nodeset of vout at 1.5 V in each bench that
+bench at tt and 10 mA, 0.024 mV at the dc solution, commit 938568b). A nodeset of vout at 1.5 V in each bench that
 starts regulating, and no operating point that an ac analysis repeats, took the psrr bench at tt
 from 25.8 s to 5.5 s an operating point, with psrr_1mhz 37.095 dB before and 37.108 dB after.
 The stability, noise, load step, release, line step and step-burst figures at tt are within 0.02
