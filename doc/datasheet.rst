@@ -131,7 +131,13 @@ When en is dropped and raised again the macro runs a new wake-up. pg is never hi
 outside 1.425 to 1.575 V (en_restart bench, en low for 1 us and for 20 us).
 
 With en high the macro has one operating point. The wake-up state, held at any level, leaves vout
-inside the window, so pg ends it.
+inside the window, so pg ends it. When vin is ramped with en already high, the wake-up state can
+end while vin is still rising. The replica's reference r is then carried up with vin through its
+capacitor and is left above vout when the ramp ends. At the slow corner and 125 C the rejection at
+1 MHz stays below the specification's 24 dB after the ramp, although pg is high, until r settles on
+vout over tens of microseconds. Where the rejection is needed as soon as pg rises, en should be
+raised once vin is in range, because the wake-up state then holds r on vout. No bench of the project
+measures the rejection after a ramp with en high.
 
 In test mode the sequencer raises en on the third clock after tm rises, counts clocks until pg rises, and
 shifts the count out on scan_out. It flags a timeout at 255 counts. The count equals the
@@ -143,11 +149,13 @@ Performance
 Each figure gives its source and the run that made it. The corners are tt (1.85 V, 27 C), ss at
 1.75 V at -40 and 125 C (ss_cold, ss_hot) and ff at 1.95 V at -40 and 125 C (ff_cold, ff_hot),
 with resistors and capacitors at their matching extremes. Run R is ``signoff run
-signoff/moire_rail.toml`` of commit 8334297, as ``.ci/run`` ran it on a clean clone. The sense
-slice, the injector and the gate driver are simulated from their extracted layouts and every other
-cell from its schematic (extracted core). The model bench and the sequencer's two command benches
-ran in the same run. The typical figure comes first, then the worst with its corner. Where a row
-is judged at several loads or samples, the typical figure is the worst of them at tt.
+signoff/moire_rail.toml`` of commit 105e9f4, as ``.ci/run`` ran it on a clean clone with an empty
+HOME. The sense slice, the injector and the gate driver are simulated from their extracted layouts
+and every other cell from its schematic (extracted core). The model bench and the sequencer's two
+command benches ran in the same run. The typical figure comes first, then the worst with its
+corner. Where a row is judged at several loads or samples, the typical figure is the worst of them
+at tt. The wake-up rows are read with a 150 ohm load, 0.05 ohm in series with vin, and the
+reference and bias sources given under Ports.
 
 .. list-table::
    :header-rows: 1
@@ -159,62 +167,62 @@ is judged at several loads or samples, the typical figure is the worst of them a
      - Status
    * - output error after pg, whole circuit woken by the sequencer
      - at most 5 %
-     - 3.13 %, 3.40 % (ff_cold)
+     - 1.86 %, 2.08 % (ss_hot)
      - extracted core, run R
      - met
    * - count against the power-good delay
      - at most 1 clock
-     - 0.18, 0.83 (ff_hot)
+     - 0.24, 0.47 (ff_hot)
      - extracted core, run R
      - met
    * - wake-up, en to vout within 1 %, 10 mA
      - at most 3 us
-     - 0.99 us, 1.24 us (ss_hot)
+     - 1.47 us, 1.94 us (ss_hot)
      - extracted core, run R
      - met
    * - PSRR at 1 MHz, 10 mA, before trim
      - at least 24 dB
-     - 37.0 dB, 36.4 dB (ff_cold)
+     - 37.1 dB, 36.6 dB (ff_cold)
      - extracted core, run R
      - met
    * - PSRR at 1 MHz, 20 mismatch samples at each corner
      - at least 24 dB
-     - 36.4 dB, 36.0 dB (ff_cold, sample 6)
+     - 36.5 dB, 36.1 dB (ff_cold, sample 17)
      - extracted core, run R
      - met
    * - PSRR at 10 kHz, 10 mA
      - at least 45 dB
-     - 70.4 dB, 63.0 dB (ss_hot)
+     - 73.4 dB, 66.5 dB (ss_cold)
      - extracted core, run R
      - met
    * - undershoot, 0.1 to 20 mA in 1 us
      - at most 150 mV
-     - 86 mV, 142 mV (ss_hot)
+     - 46 mV, 73 mV (ss_hot)
      - extracted core, run R
      - met
    * - phase margin at 0.1, 1 and 20 mA
      - at least 50 deg
-     - 55.6 deg, 51.6 deg (ff_cold, 0.1 mA)
+     - 60.0 deg, 52.7 deg (ff_cold, 0.1 mA)
      - extracted core, run R
      - met
    * - dropout at 20 mA, ss_hot
      - at most 200 mV
-     - 175 mV
+     - 181.5 mV
      - extracted core, run R
      - met
    * - quiescent current, no load, tt
      - at most 200 uA
-     - 110 uA
+     - 156 uA
      - extracted core, run R
      - met
    * - start-up, vin ramped with en high, error 10 us later
      - at most 1 %
-     - 0.19 %, 0.50 % (ss_hot)
+     - 0.04 %, 0.13 % (ff_hot)
      - extracted core, run R
      - met
    * - PSRR at 1 MHz, typical (stretch)
      - at least 34 dB
-     - 37.0 dB
+     - 37.1 dB
      - extracted core, run R
      - met
    * - output noise, 10 Hz to 100 kHz (stretch)
@@ -224,7 +232,7 @@ is judged at several loads or samples, the typical figure is the worst of them a
      - missed
    * - model PSRR at 1 MHz against the transistors
      - at most 3 dB
-     - 0.12 dB, 0.59 dB (ss_hot)
+     - 0.23 dB, 1.07 dB (ss_hot)
      - model against the extracted core, run R
      - met
    * - sequencer bench failures
@@ -262,37 +270,62 @@ The project adds rows of its own from the design review. All come from run R, ex
      - Limit
      - Typical, worst
      - Status
-   * - burst PSRR, 3 to 8 us after en
+   * - burst PSRR, 3 to 8 us after en, four ripple phases
      - at least 24 dB
-     - 37.6 dB, 21.7 dB (ss_hot)
-     - open
+     - 37.2 dB, 36.6 dB (ff_cold)
+     - met
    * - PSRR after a 0.1 to 10 mA step with pg high
      - at least 24 dB
-     - 39.4 dB, 31.5 dB (ss_hot)
+     - 40.0 dB, 31.7 dB (ss_hot)
      - met
-   * - PSRR 3 to 8 us and 50 to 55 us after a 20 to 10 mA release with a 1 us edge
+   * - PSRR 3 to 8 us and 50 to 55 us after a 20 to 10 mA release with a 1 us edge, four ripple
+       phases
      - at least 24 dB
-     - 36.5 dB, 32.6 dB (ss_cold)
+     - 34.1 dB, 29.3 dB (ss_hot)
      - met
-   * - PSRR in the same windows after a 100 us ramp from 20 to 10 mA
+   * - PSRR in the same windows after a 100 us ramp from 20 to 10 mA, four ripple phases
      - at least 24 dB
-     - 34.0 dB, 34.0 dB (tt)
+     - 33.9 dB, 29.0 dB (ss_hot)
+     - met
+   * - PSRR 3 to 8 us and 50 to 55 us after a 50 mV line step down
+     - at least 24 dB
+     - 37.1 dB, 37.1 dB (ff_cold)
+     - met
+   * - PSRR in the same windows after the 50 mV line step up
+     - at least 24 dB
+     - 36.7 dB, 36.4 dB (ff_cold)
+     - met
+   * - PSRR 3 to 8 us after en with a 0.1 to 20 mA step 0.8 us after en
+     - at least 24 dB
+     - 38.7 dB, 27.4 dB (ss_hot)
      - met
    * - overshoot, 20 to 0.1 mA in 1 us
      - at most 150 mV
-     - 76 mV, 108 mV (ff_hot)
+     - 55 mV, 81 mV (ss_hot)
      - met
    * - load-step edges during which pg falls
      - none
      - 0
      - met
+   * - pg rising edges on wake-up at 0.1, 10 and 20 mA
+     - exactly 1
+     - 1, 1
+     - met
+   * - time pg is high with vout outside the window on wake-up at 0.1, 10 and 20 mA
+     - 0 ns
+     - 0 ns, 0 ns
+     - met
    * - time pg is high with vout outside the window, en low for 1 us and 20 us, then high
+     - 0 ns
+     - 0 ns, 0 ns
+     - met
+   * - time both comparators read the window before vout reaches it, after en rises again
      - 0 ns
      - 0 ns, 0 ns
      - met
    * - second wake-up after en low for 1 us and 20 us
      - at most 3 us
-     - 0.90 us, 1.18 us (ss_hot, 20 us)
+     - 1.37 us, 1.89 us (ss_hot, 20 us)
      - met
    * - lower pg edge, falling, against 1.425 V, in % of vout
      - -1.5 to 1.5 %
@@ -310,41 +343,41 @@ The project adds rows of its own from the design review. All come from run R, ex
      - 0.5 to 2 %
      - 1.17 %, 1.02 % (ff_cold)
      - met
-   * - lower pg edge, 20 mismatch samples at each corner
+   * - pg edges, 20 mismatch samples at each corner
      - -1.5 to 1.5 %
-     - 0.73 %, 0.76 % (ss_hot, sample 9)
+     - 0.15 % (lower), 0.76 % (lower, ss_hot)
      - met
-   * - upper pg edge, 20 mismatch samples at each corner
-     - -1.5 to 1.5 %
-     - 0.66 %, 0.68 % (ss_cold, sample 8)
-     - met
-   * - hysteresis of the lower pg edge, 20 samples at each corner
+   * - pg hysteresis, 20 mismatch samples at each corner
      - 0.5 to 2 %
-     - 1.03 %, 0.89 % (ff_cold, sample 14)
-     - met
-   * - hysteresis of the upper pg edge, 20 samples at each corner
-     - 0.5 to 2 %
-     - 1.11 %, 0.96 % (ff_cold, sample 20)
+     - 1.07 %, 0.89 % (lower, ff_cold)
      - met
    * - phase margin at the driver input
      - at least 50 deg
-     - 37.7 deg (1 mA), 22.2 deg (ff_cold, 20 mA)
+     - 34.4 deg (1 mA), 22.4 deg (ff_cold, 20 mA)
      - open
    * - lowest PSRR, 100 Hz to 100 MHz, at 0.1, 10 and 20 mA
      - at least 0 dB
-     - -2.5 dB, -5.0 dB (ff_cold, 20 mA)
+     - -2.5 dB (20 mA), -4.9 dB (ff_cold, 20 mA)
      - open
    * - ripple at the Cc node at 1 MHz
      - at most 1 %
-     - 2.27 %, 3.65 % (ss_hot)
+     - 2.25 %, 3.64 % (ss_hot)
      - open
    * - sense drain ripple at 1 MHz
      - at most 1 %
-     - 0.33 %, 0.98 % (ss_hot)
+     - 0.31 %, 0.93 % (ss_hot)
      - met
-   * - sense drain servo phase margin
+   * - sense drain servo phase margin, 10 mA
      - at least 50 deg
-     - 69.0 deg
+     - 71.3 deg, 60.2 deg (ss_hot)
+     - met
+   * - replica Vsd ripple at 1 MHz
+     - at most 1 %
+     - 0.48 %, 0.62 % (ss_cold)
+     - met
+   * - replica servo phase margin, 0.1 and 10 mA
+     - at least 50 deg
+     - 62.9 deg, 62.9 deg (tt, 0.1 mA)
      - met
    * - Cc path phase at 10 MHz
      - at least 90 deg
@@ -352,25 +385,14 @@ The project adds rows of its own from the design review. All come from run R, ex
      - met
    * - filter offset, gf against g, 0.1 and 10 mA
      - at most 1 mV
-     - 0.02 mV, 0.11 mV (ff_cold)
+     - 0.21 mV (0.1 mA), 0.21 mV (ss_hot, 0.1 mA)
      - met
-   * - model PSRR at 1 MHz
+   * - model PSRR at 1 MHz, 10 mA
      - at least 24 dB
-     - 37.1 dB, 36.5 dB (ff_cold)
+     - 37.3 dB, 36.6 dB (ff_cold)
      - met (model, run R)
 
-Every open row is listed in ``signoff/pending`` with its reason and attempts. The coupling filter
-and its window rows were removed with the replica DC removal.
-
-The replica DC removal, the qualified pg and the lift of vb came after run R. The ``.ci/run`` of
-commit 105e9f4 (extracted core, 25 min 4 s on 8 cores) gives, for the rows that they changed or
-added: burst 37.2 dB at tt and 36.6 dB at worst (ff_cold) over four ripple phases; the release
-rows 29.3 and 29.0 dB at worst (ss_hot); the line step rows 37.1 and 36.4 dB at worst; the wake
-step 38.7 dB at tt and 27.4 dB at worst (ss_hot); the replica's Vsd ripple 0.48 to 0.62 % of vin;
-the replica servo 62.9 degrees at worst; one pg edge and no time outside the window on wake-up at
-0.1, 10 and 20 mA; dropout 181.5 mV; quiescent current 156 uA; undershoot 73 mV and overshoot 81
-mV at worst (ss_hot); phase margin 52.7 degrees at worst (ff_cold, 0.1 mA); the model within
-1.07 dB of the transistors (ss_hot). The README's results table lists every row of that run.
+Every open row is listed in ``signoff/pending`` with its reason and attempts.
 
 Wake-up peak, off state and pg delay
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -565,7 +587,7 @@ already opposes part of the conductance current that the injector removes.
 Area
 ----
 
-``signoff run signoff/moire_rail_core.toml`` of commit 8334297 (in the ``.ci/run`` of run R) reports
+``signoff run signoff/moire_rail_core.toml`` of commit 105e9f4 (in the ``.ci/run`` of run R) reports
 the area of each drawn cell from its layout.
 
 .. list-table::
@@ -574,13 +596,13 @@ the area of each drawn cell from its layout.
    * - Cell
      - Area
    * - sense_slice
-     - 310 um2
+     - 441 um2
    * - injector
-     - 6516 um2
+     - 8704 um2
    * - gate_driver
      - 212 um2
 
-The whole macro is not drawn. Its area is estimated at about 0.15 mm2 from the sizes of its large
+The whole macro is not drawn. Its area is estimated at about 0.13 mm2 from the sizes of its large
 parts, with devices on the kit's minimum pitch and 25 % added for wiring and guard rings.
 
 .. list-table::
@@ -594,7 +616,7 @@ parts, with devices on the kit's minimum pitch and 25 % added for wiring and gua
      - 56,300 um2
    * - replica drain reference
      - two res_high_po_0p35 of 2688 um at a 1 um pitch, and 6.25 pF of MIM in five units of 25 by
-       25 um (replaces the coupling filter's 26,000 um2 of commit 8334297, not re-added to the total)
+       25 um
      - 8,500 um2
    * - gate filter
      - four res_high_po_0p35 of 3500 um at a 1 um pitch, and 10 pF of MIM in eight units of 25 by
@@ -602,7 +624,7 @@ parts, with devices on the kit's minimum pitch and 25 % added for wiring and gua
      - 19,800 um2
    * - injector, sense slice and gate driver
      - drawn, from the table above
-     - 7,000 um2
+     - 9,400 um2
    * - amplifier capacitors
      - Cc (40 by 40 um) and three smaller MIM units
      - 5,000 um2
@@ -615,7 +637,7 @@ parts, with devices on the kit's minimum pitch and 25 % added for wiring and gua
      - 5,000 um2
    * - total with 25 % for wiring
      -
-     - 150,000 um2
+     - 132,000 um2
 
 Plots
 -----
@@ -629,9 +651,10 @@ commit.
 
 .. image:: plots/load_step.png
 
-The plots are of run R, with the coupling filter. About 1.3 us after the 0.1 to 20 mA ramp ends
-their vout shows a kick of 11 to 15 mV, where the coupling filter's tracking window pulled z and f
-together; that window was removed with the replica DC removal, and the plots were not redrawn.
+These runs are of the circuit with the coupling filter. About 1.3 us after the 0.1 to 20 mA ramp
+ends their vout shows a kick of 11 to 15 mV, where the coupling filter's tracking window pulled z
+and f together; that window was removed with the replica DC removal, and the plots were not
+redrawn.
 
 .. image:: plots/wake.png
 

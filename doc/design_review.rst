@@ -355,3 +355,9 @@ pending wait for a part that is not built yet, and every such row is also listed
        off, since r rests at Vout.
      - ``burst_psrr`` row; the burst bench prints r against Vout in its window
        (``reference_offset_mv``).
+   * - 42
+     - vin ramped with en high ends the wake state early, leaving r above Vout, so at ss_hot
+       1 MHz rejection is under 24 dB for tens of microseconds after pg.
+     - minor
+     - Documented. Raise en once vin is in range.
+     - None.

@@ -77,6 +77,12 @@ pg falls when Vout falls through about 1.430 V or rises through about 1.577 V, a
 1 % of Vout inside each edge. A later drop of pg does not restart the wake-up state, so the filter
 node is never dumped onto the pass gate during regulation. With en high the macro has one
 operating point: the wake state, held at any level, leaves Vout inside the window, so pg ends it.
+When vin is ramped with en already high, the wake state can end while vin is still rising, and the
+replica's reference r, carried up with vin through its capacitor, is left above Vout when the ramp
+ends. At the slow corner and 125 C the rejection at 1 MHz is then below the specification's 24 dB
+after the ramp, although pg is high, until r settles on Vout over tens of microseconds. Raise en
+once vin is in range where the rejection is needed as soon as pg rises, since the wake state then
+holds r on Vout. No bench of the project measures the rejection after a ramp with en high.
 
 ## Results
 
