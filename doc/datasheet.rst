@@ -343,13 +343,21 @@ The project adds rows of its own from the design review. All come from run R, ex
      - 0.5 to 2 %
      - 1.17 %, 1.02 % (ff_cold)
      - met
-   * - pg edges, 20 mismatch samples at each corner
+   * - lower pg edge, 20 mismatch samples at each corner
      - -1.5 to 1.5 %
-     - 0.15 % (lower), 0.76 % (lower, ss_hot)
+     - 0.73 %, 0.76 % (ss_hot, sample 9)
      - met
-   * - pg hysteresis, 20 mismatch samples at each corner
+   * - upper pg edge, 20 mismatch samples at each corner
+     - -1.5 to 1.5 %
+     - 0.66 %, 0.68 % (ss_cold, sample 8)
+     - met
+   * - hysteresis of the lower pg edge, 20 samples at each corner
      - 0.5 to 2 %
-     - 1.07 %, 0.89 % (lower, ff_cold)
+     - 1.03 %, 0.89 % (ff_cold, sample 14)
+     - met
+   * - hysteresis of the upper pg edge, 20 samples at each corner
+     - 0.5 to 2 %
+     - 1.11 %, 0.96 % (ff_cold, sample 20)
      - met
    * - phase margin at the driver input
      - at least 50 deg
@@ -392,7 +400,9 @@ The project adds rows of its own from the design review. All come from run R, ex
      - 37.3 dB, 36.6 dB (ff_cold)
      - met (model, run R)
 
-Every open row is listed in ``signoff/pending`` with its reason and attempts.
+Every open row is listed in ``signoff/pending`` with its reason and attempts. The four mismatch
+rows of the pg edges were read from the ``.ci/run`` of commit d482f6e, whose circuit and benches are
+those of commit 105e9f4 and which gives every other figure of the two tables as listed.
 
 Wake-up peak, off state and pg delay
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

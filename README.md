@@ -131,8 +131,8 @@ is judged at several loads or samples, the typical figure is the worst of them a
 | lower pg edge, falling, against 1.425 V | within 1.5 % of Vout | 0.33 %, 0.35 % (ff_hot) | met |
 | upper pg edge, rising, against 1.575 V | within 1.5 % of Vout | 0.14 %, 0.16 % (ff_cold) | met |
 | hysteresis of the lower and upper pg edges | 0.5 to 2 % of Vout | 1.06 % and 1.17 %, 0.93 % and 1.02 % (ff_cold) | met |
-| pg edges, 20 mismatch samples at each corner | within 1.5 % of Vout | 0.15 % (lower), 0.76 % (lower, ss_hot) | met |
-| pg hysteresis, 20 mismatch samples at each corner | 0.5 to 2 % of Vout | 1.07 %, 0.89 % (lower, ff_cold) | met |
+| pg edges, 20 mismatch samples at each corner | within 1.5 % of Vout | 0.73 % (lower), 0.76 % (lower, ss_hot) | met |
+| pg hysteresis, 20 mismatch samples at each corner | 0.5 to 2 % of Vout | 1.03 %, 0.89 % (lower, ff_cold) | met |
 | phase margin at the driver input | at least 50 deg | 34.4 deg (1 mA), 22.4 deg (ff_cold, 20 mA) | open |
 | lowest PSRR, 100 Hz to 100 MHz, 0.1, 10 and 20 mA | at least 0 dB | -2.5 dB (20 mA), -4.9 dB (ff_cold, 20 mA) | open |
 | ripple at the Cc node, 1 MHz | at most 1 % | 2.25 %, 3.64 % (ss_hot) | open |
@@ -144,12 +144,14 @@ is judged at several loads or samples, the typical figure is the worst of them a
 | filter offset, gf against g, 0.1 and 10 mA | at most 1 mV | 0.21 mV (0.1 mA), 0.21 mV (ss_hot, 0.1 mA) | met |
 | model PSRR at 1 MHz, 10 mA | at least 24 dB | 37.3 dB, 36.6 dB (ff_cold) | met |
 
-The rows above the stretch rows are the specification's, and the rest are the project's own,
-from the design review. The noise is set by the error amplifier's output mirror; the ripple
-cancellation adds nothing that the noise bench resolves (87.6 uV at tt and 102.2 uV at ff_hot
-before and after the replica). The planted faults of the replica's capacitor are caught by the
-1 MHz row (19.1 dB at ss_hot) and by the model's (19.3 dB), and the gate filter's capacitor on vss
-is no longer caught by either (listed in `signoff/pending`, see the design failure notes).
+The rows above the stretch rows are the specification's, and the rest are the project's own, from
+the design review. The typical figures of the two mismatch rows of the pg edges were read from the
+`.ci/run` of commit d482f6e, whose circuit and benches are those of commit 105e9f4 and which gives
+every other figure of the table as listed. The noise is set by the error amplifier's output mirror;
+the ripple cancellation adds nothing that the noise bench resolves (87.6 uV at tt and 102.2 uV at
+ff_hot before and after the replica). The planted faults of the replica's capacitor are caught by
+the 1 MHz row (19.1 dB at ss_hot) and by the model's (19.3 dB), and the gate filter's capacitor on
+vss is no longer caught by either (listed in `signoff/pending`, see the design failure notes).
 
 ### Drawn core
 
